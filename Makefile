@@ -8,15 +8,31 @@ BUILD  := build
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all logic gmid test staircase signoff clean
+.PHONY: all logic layout pictures gmid test staircase signoff clean
 
-all: logic
+all: logic layout
 
 logic: $(BUILD)/logic/mountfold_logic.vvp
 
 $(BUILD)/logic/mountfold_logic.vvp: logic/mountfold_logic.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s mountfold_logic_cosim -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+LAYOUTS        := capacitor_array
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	$(PYTHON) $< $@
+
+pictures: $(LAYOUTS:%=doc/%.png)
+
+doc/%.png: $(BUILD)/gds/%.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $@
 
 # ------------------------------------------------------------------------------
 # Design tables
