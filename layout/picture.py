@@ -10,7 +10,6 @@ import sys
 import zlib
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
