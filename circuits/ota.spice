@@ -134,13 +134,4 @@ XND3  TOPP PD BOTTOMP VSS     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.2
 XPD3  TOPP PDB BOTTOMP VDD    sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ minimum size, power-down clamp
 XND4  TOPN PD BOTTOMN VSS     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size, power-down clamp
 XPD4  TOPN PDB BOTTOMN VDD    sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ minimum size, power-down clamp
-
-* ------------------------------------------------------------------------------
-* Estimated wiring
-* ------------------------------------------------------------------------------
-CWSUMP  SUMP    VSS  5f
-CWSUMN  SUMN    VSS  5f
-CWOUTP  OUTP    VSS  10f
-CWOUTN  OUTN    VSS  10f
-CWCMFB  CMFB    VSS  5f
 .ends ota
