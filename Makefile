@@ -21,7 +21,7 @@ $(BUILD)/logic/mountfold_logic.vvp: logic/mountfold_logic.sv
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
-LAYOUTS        := capacitor_array
+LAYOUTS        := capacitor_array ota
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
