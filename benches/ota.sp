@@ -4,6 +4,8 @@ OTA differential DC gain at +/-0.35 V output
 * ota.sp  OTA differential DC gain at +/-0.35 V output
 * ==============================================================================
 
+.include circuits/bias.spice
+
 * ------------------------------------------------------------------------------
 * Supplies, controls in the amplification phase
 * ------------------------------------------------------------------------------
