@@ -27,27 +27,26 @@ LABEL_TYPE = 5
 # ------------------------------------------------------------------------------
 # Rules used (nm)
 # ------------------------------------------------------------------------------
-STRIPE    = 290      # source or drain between gates, one licon column
-ENDCAP    = 130      # poly past diffusion
-BAR_GAP   = 340      # diffusion to gate bar, so a bar clears the other net's endcaps by 210
-BAR       = 350      # poly gate bar
-CUT       = 170      # licon and mcon
-LICON_P   = 340
-MCON_P    = 360
-IMPLANT   = 125      # nsdm and psdm past diffusion or tap
-TRACK_GAP = 160      # met2 between tracks
+STRIPE     = 290     # source or drain between gates, one licon column
+ENDCAP     = 130     # poly past diffusion
+BAR_GAP    = 340     # diffusion to gate bar, so a bar clears the other net's endcaps by 210
+BAR        = 350     # poly gate bar
+CUT        = 170     # licon and mcon
+LICON_P    = 340
+MCON_P     = 360
+IMPLANT    = 125     # nsdm and psdm past diffusion or tap
+TRACK_GAP  = 160     # met2 between tracks
 ISLAND_GAP = 400     # between island outlines in a block, implant spacing 380
-RING_GAP  = 400      # island outline to the tap ring
-RING      = 290      # tap ring width
-WELL      = 180      # nwell past an ntap
-WELL_GAP  = 1400     # nwell to a well or a block of another kind
-WIRE      = 400      # met3 and met4 signal wire
-PAD       = 500      # met3 and met4 landing pad
-CAP_RIM   = 140      # met3 past capm
-CAP_VIA_IN = 360     # capm edge to its via3 array
-CAP_CLEAR = 1400     # MIM bottom plate to other met3
-TAB       = 1200     # MIM bottom plate run on for its connection
-BUS_PITCH = 900      # met4 buses side by side
+RING_GAP   = 400     # island outline to the tap ring
+RING       = 290     # tap ring width
+WELL       = 180     # nwell past an ntap
+WIRE       = 500     # met3 and met4 wire, as wide as a landing pad so that no notch forms
+PAD        = 500     # met3 and met4 landing pad
+CAP_RIM    = 140     # met3 past capm
+CAP_INSET  = 360     # capm edge to its via3 array
+CAP_CLEAR  = 1400    # MIM bottom plate to other met3
+TAB        = 1200    # MIM bottom plate run on for its connection
+BUS_PITCH  = 900     # met4 buses side by side
 
 
 def grid(value, step=5):
@@ -161,21 +160,10 @@ class Drawing:
                 self.box(layer, x, y, x + size, y + size)
         return left, bottom, left + (columns - 1) * pitch + size, bottom + (rows - 1) * pitch + size
 
-    # via stacks, centred on (x, y)
     def via1(self, x, y):
         self.square(VIA1, x, y, 150)
         self.square(MET1, x, y, 320)
         self.square(MET2, x, y, 320)
-
-    def via2(self, x, y, net):
-        self.square(VIA2, x, y, 200)
-        self.square(MET2, x, y, 380)
-        self.square(MET3, x, y, PAD, net)
-
-    def via3(self, x, y, net):
-        self.square(VIA3, x, y, 200)
-        self.square(MET3, x, y, PAD, net)
-        self.square(MET4, x, y, PAD, net)
 
     def check_routes(self):
         """Met3 and met4 of different nets must keep 300 nm apart; a crossing is a short."""
@@ -252,9 +240,6 @@ class Island:
     def bar_span(self, net):
         fingers = [i for i, gate in enumerate(self.gates) if gate == net]
         return self.finger_x(fingers[0]), self.finger_x(fingers[-1]) + self.length
-
-    def stripes_of(self, net):
-        return [self.stripe_x(i) for i, each in enumerate(self.stripes) if each == net]
 
     def draw(self, drawing):
         x, y, w = self.x, self.y, self.width
@@ -372,12 +357,6 @@ def split(total, parts):
     return [total // parts + (i < total % parts) for i in range(parts)]
 
 
-def mirrored(stripes, gates, names):
-    """The other half's island: reversed, with its own nets."""
-    swap = lambda net: names.get(net, net)
-    return [swap(net) for net in reversed(stripes)], [swap(net) if net else net for net in reversed(gates)]
-
-
 # ------------------------------------------------------------------------------
 # Blocks: rows of islands in one tap ring
 # ------------------------------------------------------------------------------
@@ -453,12 +432,6 @@ class Block:
                 for side, x in ((island.reach[0], left - RING // 2), (island.reach[1], right + RING // 2)):
                     if side:
                         drawing.cuts(VIA1, x - 75, x + 75, island.y + low + 55, island.y + high - 55, 150, 320)
-
-    def ring_point(self, side, offset=0):
-        """Centre of the ring's side ('bottom', 'top', 'left', 'right'), moved along it."""
-        left, bottom, right, top = self.ring_inner
-        return {"bottom": ((left + right) // 2 + offset, bottom - RING // 2), "top": ((left + right) // 2 + offset, top + RING // 2),
-                "left": (left - RING // 2, (bottom + top) // 2 + offset), "right": (right + RING // 2, (bottom + top) // 2 + offset)}[side]
 
 
 # ------------------------------------------------------------------------------
@@ -542,7 +515,7 @@ def draw_mim(drawing, mim, x, y, tab):
     else:
         high += TAB
     drawing.box(MET3, x - CAP_RIM, low, x + mim.width + CAP_RIM, high, mim.bottom)
-    drawing.cuts(VIA3, x + CAP_VIA_IN, x + mim.width - CAP_VIA_IN, y + CAP_VIA_IN, y + mim.length - CAP_VIA_IN, 200, 400)
+    drawing.cuts(VIA3, x + CAP_INSET, x + mim.width - CAP_INSET, y + CAP_INSET, y + mim.length - CAP_INSET, 200, 400)
     drawing.box(MET4, x, y, x + mim.width, y + mim.length, mim.top)
     return Point(x + mim.width // 2, (low + 600) if tab == "down" else (high - 600), 3), \
         Point(x + mim.width // 2, y + mim.length // 2, 4)
@@ -647,6 +620,7 @@ class Plan:
     upper: Block
     columns: dict         # side: blocks from the bottom, boosters then clamps
     mims: dict            # name: (Mim, x, y)
+    bus: int              # the lowest of the supply, CMFB and output buses over the core
 
 
 def floorplan(d):
@@ -664,14 +638,17 @@ def floorplan(d):
             block.place(x, y)
             y += block.h + GAP
 
+    # buses on the core's top ring side, or above the boosters where those reach higher
+    bus = max(upper.ring_inner[3] + RING // 2, max(blocks[4].y + blocks[4].h for blocks in columns.values()) + PAD)
+
     # sense capacitors over the CMFB and output buses, switched ones above them
     sense, switched = d["XCCP"], d["XCSP"]
     inner = GAP
-    base = upper.y + upper.h + 3 * BUS_PITCH + CAP_CLEAR + CAP_RIM + TAB
+    base = bus + 2 * BUS_PITCH + PAD + CAP_CLEAR + CAP_RIM + TAB
     high = base + sense.length + CAP_RIM + CAP_CLEAR + CAP_RIM
     mims = {"XCCP": (sense, -inner - sense.width, base), "XCCN": (d["XCCN"], inner, base),
             "XCSP": (switched, -inner - switched.width, high), "XCSN": (d["XCSN"], inner, high)}
-    return Plan(lower, upper, columns, mims)
+    return Plan(lower, upper, columns, mims, bus)
 
 
 # ------------------------------------------------------------------------------
@@ -702,6 +679,8 @@ class Side:
         self.bp = "XBP1" if side == "P" else "XBP2"
         core_rows = plan.lower.rows
         self.pair = core_rows[0][0]
+        self.lower_half = (plan.lower.ring_inner[2] - plan.lower.ring_inner[0]) // 2
+        self.upper_half = (plan.upper.ring_inner[2] - plan.upper.ring_inner[0]) // 2
         self.tails = [row[0] for row in core_rows[1:-1]]
         self.cascode_n = core_rows[-1][0 if side == "P" else -1]
         self.cascode_p = plan.upper.rows[0][0 if side == "P" else -1]
@@ -709,7 +688,11 @@ class Side:
         self.sense, self.switched = (plan.mims["XCCP"], plan.mims["XCSP"]) if side == "P" else (plan.mims["XCCN"], plan.mims["XCSN"])
 
     def x(self, distance):
-        return self.sign * distance
+        return self.sign * grid(distance, 10)
+
+    def along(self, island, fraction):
+        """A point of an island's span, counted from its outer end."""
+        return grid(island.x + island.span * (fraction if self.sign < 0 else 1 - fraction), 10)
 
     def lane(self, index):
         return self.outer - self.sign * (265 + 900 * index)
@@ -725,16 +708,17 @@ def wire_side(drawing, plan, side, shared):
     net, lane = s.net, s.lane
 
     # core: tail, input-pair drains, cascodes
-    for distance in (4000, 12000):
-        connect(drawing, "TAIL", [on_track(s.pair, "TAIL", s.x(distance))] +
-                [on_track(tail, "TAIL", s.x(distance)) for tail in s.tails])
+    for fraction in (1 / 8, 3 / 8):
+        connect(drawing, "TAIL", [on_track(s.pair, "TAIL", s.x(s.pair.span * fraction))] +
+                [on_track(tail, "TAIL", s.x(s.pair.span * fraction)) for tail in s.tails])
     source = net("SOURCEP")
     well = holder(s.bn_well, source)
-    connect(drawing, source, [on_track(s.pair, source, s.x(8000)), on_track(s.cascode_n, source, s.x(8000)),
+    connect(drawing, source, [on_track(s.pair, source, s.x(s.pair.span / 4)), on_track(s.cascode_n, source, s.x(s.pair.span / 4)),
                               on_bar(well, source, lane(6))], well.bar_y(source))
     drain = net("DRAINP")
     pair_p = holder(s.bp_lower, drain)
-    connect(drawing, drain, [on_track(s.cascode_p, drain, s.x(12000))] + [on_track(load, drain, s.x(12000)) for load in s.loads] +
+    column = s.along(s.cascode_p, 0.25)
+    connect(drawing, drain, [on_track(s.cascode_p, drain, column)] + [on_track(load, drain, column) for load in s.loads] +
             [on_bar(pair_p, drain, lane(6))], pair_p.bar_y(drain))
 
     # booster outputs onto the cascode gates
@@ -778,11 +762,12 @@ def wire_side(drawing, plan, side, shared):
     mim, mx, my = s.sense
     plate_bottom, plate_top = draw_mim(drawing, mim, mx, my, "down")
     clamps = s.clamp_lower.islands + s.clamp_upper.islands
-    connect(drawing, output, [on_track(s.cascode_n, output, s.x(2000)), on_track(s.cascode_p, output, s.x(2000)),
+    column = s.along(s.cascode_p, 0.75)
+    connect(drawing, output, [on_track(s.cascode_n, output, column), on_track(s.cascode_p, output, column),
                               Point(plate_top.x - s.x(2000), plate_top.y, 4)] +
             [on_track(each, output, lane(6)) for each in clamps if output in each.tracks], shared["OUTP"])
-    drawing.label(output, MET4, s.x(3000), shared["OUTP"])
-    shared["CMFB points"] += [plate_bottom] + [on_track(each, "CMFB", lane(7)) for each in clamps if "CMFB" in each.tracks]
+    drawing.label(output, MET4, column, shared["OUTP"])
+    shared["CMFB points"] += [plate_bottom] + [on_track(each, "CMFB", lane(5)) for each in clamps if "CMFB" in each.tracks]
     mim, mx, my = s.switched
     plate_bottom, plate_top = draw_mim(drawing, mim, mx, my, "up")
     top, bottom = net("TOPP"), net("BOTTOMP")
@@ -794,7 +779,7 @@ def wire_side(drawing, plan, side, shared):
     drawing.label(bottom, MET3, lane(3), plate_bottom.y)
 
     # gates shared by both halves
-    shared["VBOOSTN"].append(on_bar(s.bn_well, "VBOOSTN") if False else on_bar(holder(s.bn_well, "VBOOSTN"), "VBOOSTN"))
+    shared["VBOOSTN"].append(on_bar(holder(s.bn_well, "VBOOSTN"), "VBOOSTN"))
     shared["VBP"].append(on_bar(holder(s.bn_upper, "VBP"), "VBP"))
     base = holder(s.bp_lower, "VBN")
     shared["VBN"].append(on_bar(base, "VBN", lane(4)))
@@ -814,15 +799,14 @@ def wire_side(drawing, plan, side, shared):
     vdd = [on_ring(s.vdd_lane, y) for block in (s.bn_upper, s.bp_upper, s.clamp_upper) for y in s.ring_corners(block)]
     connect(drawing, "VDD", vdd)
     shared["VDD"].append(Point(s.vdd_lane, shared["VDD bus"], 3))
-    shared["VSS"] += [on_ring(x, low) for x in (s.x(4000), s.x(12000), (s.bn_lower.x * 2 + s.bn_lower.w) // 2)]
+    shared["VSS"] += [on_ring(x, low) for x in (s.x(s.lower_half * 0.3), s.x(s.lower_half * 0.8), (s.bn_lower.x * 2 + s.bn_lower.w) // 2)]
     _, top = s.ring_corners(plan.upper)
-    shared["VDD"] += [on_ring(s.x(distance), top) for distance in (4000, 12000)]
+    shared["VDD"] += [on_ring(s.x(s.upper_half * fraction), top) for fraction in (0.3, 0.8)]
 
 
 def wire(drawing, plan):
-    _, top = Side(plan, "P").ring_corners(plan.upper)
     shared = {name: [] for name in ("VBOOSTN", "VBP", "VBN", "VBOOSTP", "PD", "PDB", "VSS", "VDD", "CMFB points")}
-    shared |= {"VDD bus": top, "CMFB": top + BUS_PITCH, "OUTP": top + 2 * BUS_PITCH}
+    shared |= {"VDD bus": plan.bus, "CMFB": plan.bus + BUS_PITCH, "OUTP": plan.bus + 2 * BUS_PITCH}
     for side in ("P", "N"):
         wire_side(drawing, plan, side, shared)
 
@@ -833,8 +817,7 @@ def wire(drawing, plan):
     shared["CMFB points"] += [on_bar(load, "CMFB", 0) for load in loads]
 
     # buses across the cell
-    buses = {"VBOOSTN": None, "VBP": None, "PD": None, "PDB": None, "VBOOSTP": None}
-    for name in buses:
+    for name in ("VBOOSTN", "VBP", "PD", "PDB", "VBOOSTP"):
         connect(drawing, name, shared[name], shared[name][0].y)
     left = [p for p in shared["VBN"] if p.x < 0 and abs(p.x) > 1000][0]
     connect(drawing, "VBN", shared["VBN"], left.y - BUS_PITCH)
