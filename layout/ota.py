@@ -695,11 +695,12 @@ class Side:
         return grid(island.x + island.span * (fraction if self.sign < 0 else 1 - fraction), 10)
 
     def lane(self, index):
-        return self.outer - self.sign * (265 + 900 * index)
+        """Riser columns of the booster column, counted from the cell's edge."""
+        return self.outer - self.sign * (IMPLANT + RING // 2 + BUS_PITCH * index)
 
     def ring_corners(self, block):
-        """Outer-side corners (VSS lane) and inner-side corners (VDD lane) of a block's ring."""
-        left, bottom, right, top = block.ring_inner
+        """Heights of the middle of a block's bottom and top ring sides."""
+        _, bottom, _, top = block.ring_inner
         return bottom - RING // 2, top + RING // 2
 
 
