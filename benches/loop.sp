@@ -4,155 +4,203 @@ Amplification-phase loop gains of the OTA: differential, common mode, boosters
 * loop.sp  differential, CMFB and booster loop phase margins
 * ==============================================================================
 
+.include circuits/ota_switches.spice
+
 * ------------------------------------------------------------------------------
-* Supplies, references, controls in the amplification phase
+* Supplies, references and phase
 * ------------------------------------------------------------------------------
+* PHASE is 1 for the amplification phase (P2) and 0 for sampling (P1). The
+* switch gates that the bootstrap cells drive in the stage are held here at
+* their boosted levels, the level they pass plus VDD.
 VDD     VDD      0     {vdd}
-VLOW    LOW      0     0
-VHIGH   HIGH     0     {vdd}
-RPD     LOW      PD    100
-RPDB    HIGH     PDB   100
-RP1     LOW      P1    100
-RP1B    HIGH     P1B   100
-RP1E    LOW      P1E   100
-RP1EB   HIGH     P1EB  100
-RP2     HIGH     P2    100
-RP2B    LOW      P2B   100
-RINIT   LOW      INIT  100
-RINITB  HIGH     INITB 100
+VPD     PD       0     0
+VPDB    PDB      0     {vdd}
+VPHASE  PHASE    0     1
+VINIT   INIT     0     0
 VMID    MID      0     {vcm}
 RMID    MID      VCM   6k
 VREFPS  REFPS    0     {vcm + vref/2}
 VREFNS  REFNS    0     {vcm - vref/2}
 RREFP   REFPS    VREFP 10
 RREFN   REFNS    VREFN 10
+VINS    INS      0     {vcm}
+RINP    INS      INP   50
+RINN    INS      INN   50
+BP2     P2       0     V = v(PHASE) * {vdd}
+BP2B    P2B      0     V = (1 - v(PHASE)) * {vdd}
 
 * ------------------------------------------------------------------------------
-* Bias, OTA, capacitor array and next-stage load
+* Stage: bias, OTA, its switches, capacitor array and unit switches
 * ------------------------------------------------------------------------------
 XBIAS   PD PDB VCMI NBIAS VBN VBP VBOOSTN VBOOSTP VDD 0 bias
-XOTA    GATEP GATEN OUTP OUTN VCMI VCM VBN VBP VBOOSTN VBOOSTP
-+       P1 P1B P1E P1EB P2 P2B INIT INITB PD PDB VDD 0 ota
-CNBIAS  NBIAS    0     100f
+XOTA    GATEP GATEN OUTP OUTN CMFB TOPP TOPN BOTTOMP BOTTOMN VBN VBP VBOOSTN VBOOSTP
++       PD PDB VDD 0 ota
+XOTASW  SUMP SUMN OUTP OUTN TOPP TOPN BOTTOMP BOTTOMN CMFB VCMI VCM VBP
++       TOPGATE SHORTGATE REFGATE BOTTOMGATE BIASGATE INIT 0 ota_switches
+BTOPG   TOPGATE    0   V = (1 - v(PHASE)) * (v(VCMI) + {vdd})
+BSHORTG SHORTGATE  0   V = (1 - v(PHASE)) * (v(VCM) + {vdd})
+BBOTG   BOTTOMGATE 0   V = (1 - v(PHASE)) * (v(VBP) + {vdd})
+BREFG   REFGATE    0   V = v(PHASE) * (v(VCM) + {vdd})
+BBIASG  BIASGATE   0   V = v(PHASE) * (v(VBP) + {vdd})
+CNBIAS  NBIAS      0   0.4p
+
 XARRAY  BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8
 +       SUMP SUMN OUTP OUTN 0 capacitor_array
-CLOADP  OUTP     0     1.48p
-CLOADN  OUTN     0     1.48p
+* mid code: units 1 to 4 high
+BINGATE INGATE   0     V = (1 - v(PHASE)) * ({vcm} + {vdd})
+XSW1 INP INN INGATE INGATE BP1 BN1 VDD 0 P2 P2B VREFP VREFN VDD 0 unit_switches
+XSW2 INP INN INGATE INGATE BP2 BN2 VDD 0 P2 P2B VREFP VREFN VDD 0 unit_switches
+XSW3 INP INN INGATE INGATE BP3 BN3 VDD 0 P2 P2B VREFP VREFN VDD 0 unit_switches
+XSW4 INP INN INGATE INGATE BP4 BN4 VDD 0 P2 P2B VREFP VREFN VDD 0 unit_switches
+XSW5 INP INN INGATE INGATE BP5 BN5 0 VDD P2 P2B VREFP VREFN VDD 0 unit_switches
+XSW6 INP INN INGATE INGATE BP6 BN6 0 VDD P2 P2B VREFP VREFN VDD 0 unit_switches
+XSW7 INP INN INGATE INGATE BP7 BN7 0 VDD P2 P2B VREFP VREFN VDD 0 unit_switches
+XSW8 INP INN INGATE INGATE BP8 BN8 0 VDD P2 P2B VREFP VREFN VDD 0 unit_switches
 
-* Mid code: four units of each side on each reference through the switches
-RBP1    BP1      VREFP 200
-RBP2    BP2      VREFP 200
-RBP3    BP3      VREFP 200
-RBP4    BP4      VREFP 200
-RBP5    BP5      VREFN 200
-RBP6    BP6      VREFN 200
-RBP7    BP7      VREFN 200
-RBP8    BP8      VREFN 200
-RBN1    BN1      VREFN 200
-RBN2    BN2      VREFN 200
-RBN3    BN3      VREFN 200
-RBN4    BN4      VREFN 200
-RBN5    BN5      VREFP 200
-RBN6    BN6      VREFP 200
-RBN7    BN7      VREFP 200
-RBN8    BN8      VREFP 200
+* ------------------------------------------------------------------------------
+* Next stage's sampling network as load
+* ------------------------------------------------------------------------------
+* Its input switches are bootstrapped, so their gates follow the residue at
+* VDD above it. It samples in this stage's P2 and holds its outputs at VCM.
+BLGATEP LGATEP   0     V = v(PHASE) * (v(OUTP) + {vdd})
+BLGATEN LGATEN   0     V = v(PHASE) * (v(OUTN) + {vdd})
+BLTOPG  LTOPG    0     V = v(PHASE) * (v(LVCMI) + {vdd})
+VLCM    LCM      0     {vcm}
+XLBIAS  PD PDB LVCMI LNBIAS LVBN LVBP LVBOOSTN LVBOOSTP VDD 0 bias
+CLNBIAS LNBIAS   0     0.4p
+XLSW1 OUTP OUTN LGATEP LGATEN LBP1 LBN1 VDD 0 P2B P2 VREFP VREFN VDD 0 unit_switches
+XLSW2 OUTP OUTN LGATEP LGATEN LBP2 LBN2 VDD 0 P2B P2 VREFP VREFN VDD 0 unit_switches
+XLSW3 OUTP OUTN LGATEP LGATEN LBP3 LBN3 VDD 0 P2B P2 VREFP VREFN VDD 0 unit_switches
+XLSW4 OUTP OUTN LGATEP LGATEN LBP4 LBN4 VDD 0 P2B P2 VREFP VREFN VDD 0 unit_switches
+XLSW5 OUTP OUTN LGATEP LGATEN LBP5 LBN5 0 VDD P2B P2 VREFP VREFN VDD 0 unit_switches
+XLSW6 OUTP OUTN LGATEP LGATEN LBP6 LBN6 0 VDD P2B P2 VREFP VREFN VDD 0 unit_switches
+XLSW7 OUTP OUTN LGATEP LGATEN LBP7 LBN7 0 VDD P2B P2 VREFP VREFN VDD 0 unit_switches
+XLSW8 OUTP OUTN LGATEP LGATEN LBP8 LBN8 0 VDD P2B P2 VREFP VREFN VDD 0 unit_switches
+XLARRAY LBP1 LBP2 LBP3 LBP4 LBP5 LBP6 LBP7 LBP8 LBN1 LBN2 LBN3 LBN4 LBN5 LBN6 LBN7 LBN8
++       LSUMP LSUMN LCM LCM 0 capacitor_array
+XLTOPP  LSUMP LTOPG LVCMI 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLTOPN  LSUMN LTOPG LVCMI 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* eight comparator input networks per side, lumped as in the next-stage load
+XLCMPPN OUTP P2  LCBP 0    sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XLCMPPP OUTP P2B LCBP LCBP sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XLCMPNN OUTN P2  LCBN 0    sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XLCMPNP OUTN P2B LCBN LCBN sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XLCHOLDP LCBP 0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XLCHOLDN LCBN 0 sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XLCINP  LVCMI LCBP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XLCINN  LVCMI LCBN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * ------------------------------------------------------------------------------
 * DC operating point
 * ------------------------------------------------------------------------------
-* The summing nodes hold only charge, so 1 Gohm paths give them a DC level at
-* Vcmi and close the loop in DC. Above 1 kHz they are open.
+* The summing nodes hold only charge in P2, so 1 Gohm paths give them a DC
+* level at Vcmi and close the loop in DC. Above 1 kHz they are open.
 BDRVP   DRVP     0     V = 2*v(VCMI) - v(VCM)
 RDRVP   DRVP     GATEP 1G
 RDRVN   DRVP     GATEN 1G
 RFBP    OUTP     GATEP 1G
 RFBN    OUTN     GATEN 1G
 
-* The switched-capacitor CMFB in P2 is the continuous loop through CCP and CCN.
-* Its DC state, CMFB - Vout,cm = VBP - VCM, comes through a 1 MH choke that is
-* open at every frequency analysed.
+* The switched-capacitor CMFB's DC state, CMFB - Vout,cm = VBP - VCM, comes
+* through a 1 MH choke that is open at every frequency analysed.
 BCMFB   CMFBDC   0     V = min(max(v(VBP) + (v(OUTP) + v(OUTN))/2 - v(VCM), 0), {vdd})
-LCMFB   CMFBDC   XOTA.CMFB 1e6
+LCMFB   CMFBDC   CMFB  1e6
 .option rshunt=1e12
+
+* The sparse solver, because with KLU the operating points at ss and -20 C
+* fail to converge and fall back to transient ones.
+.option sparse
+
+* The operating point starts from the settled state, because at ss and -20 C
+* the solver otherwise stops on a state with the outputs at 0.66 V.
+.nodeset v(OUTP)={vcm} v(OUTN)={vcm} v(GATEP)=1 v(GATEN)=1 v(SUMP)=1 v(SUMN)=1
+
+* The load's top plates and comparator plates float while it holds (P1), so
+* 1 Gohm paths give them a DC level.
+RLSUMP  LSUMP    LVCMI 1G
+RLSUMN  LSUMN    LVCMI 1G
+RLCBP   LCBP     LVCMI 1G
+RLCBN   LCBN     LVCMI 1G
 
 * ------------------------------------------------------------------------------
 * Differential loop break at the OTA inputs
 * ------------------------------------------------------------------------------
-* The gates load the summing node with about 4% of its capacitance, so voltage
-* injection there reads the loop gain within a few percent.
+* The gates load the summing node with a few percent of its capacitance, so
+* voltage injection there reads the loop gain within a few percent.
 LBRKP   SUMP     GATEP 1e6
 LBRKN   SUMN     GATEN 1e6
 VINJP   INJP     0     DC 0 AC 0.5
 VINJN   INJN     0     DC 0 AC 0.5 180
 CINJP   INJP     XINJP 1
 CINJN   INJN     XINJN 1
-RINJP   XINJP    GATEP 1e15
-RINJN   XINJN    GATEN 1e15
+RINJP   XINJP    GATEP 1e12
+RINJN   XINJN    GATEN 1e12
 
 * ------------------------------------------------------------------------------
 * Forcing sources for the inner loops
 * ------------------------------------------------------------------------------
 * The CMFB loop closes inside the OTA, so it is taken as the product of its two
 * halves, each driven from an ideal source at the node where it starts. RF* is
-* 1e15 except in the run that forces that node.
+* 1e12 except in the run that forces that node.
 VFORCE  FORCE    0     DC 0 AC 1
 CFORCE  FORCE    XFORCE 1
-RFOUTP  XFORCE   OUTP  1e15
-RFOUTN  XFORCE   OUTN  1e15
-RFCMFB  XFORCE   XOTA.CMFB 1e15
-RFBSTN  XFORCE   VBOOSTN 1e15
-RFBSTP  XFORCE   VBOOSTP 1e15
+RFOUTP  XFORCE   OUTP  1e12
+RFOUTN  XFORCE   OUTN  1e12
+RFCMFB  XFORCE   CMFB  1e12
+RFBSTN  XFORCE   VBOOSTN 1e12
+RFBSTP  XFORCE   VBOOSTP 1e12
 
 .control
 set num_threads=1
 
 * ------------------------------------------------------------------------------
-* Differential loop
+* Differential loop in P2
 * ------------------------------------------------------------------------------
-alter lbrkp = 1e6
-alter lbrkn = 1e6
 alter rinjp = 1e-3
 alter rinjn = 1e-3
 ac dec 40 1k 10g
 let loop = -(v(SUMP) - v(SUMN)) / (v(GATEP) - v(GATEN))
 let magnitude = db(loop)
 let phase = 180 / pi * cph(loop)
-meas ac unity_hz when magnitude=0 cross=last
-meas ac phase_deg find phase when magnitude=0 cross=last
-let pm = 180 + phase_deg
-set diff_pm = $&pm
-set diff_hz = $&unity_hz
-alter rinjp = 1e15
-alter rinjn = 1e15
+meas ac diff_unity when magnitude=0 cross=last
+meas ac diff_phase find phase when magnitude=0 cross=last
+let diff_margin = 180 + diff_phase
+let loop_unity_mhz = diff_unity / 1e6
+set diff_pm = $&diff_margin
+set diff_mhz = $&loop_unity_mhz
+alter rinjp = 1e12
+alter rinjn = 1e12
 alter lbrkp = 1e-9
 alter lbrkn = 1e-9
 alter vinjp ac = 0
 alter vinjn ac = 0
 
 * ------------------------------------------------------------------------------
-* Common-mode loop, output to CMFB and CMFB to output
+* Common-mode loop in P2, output to CMFB and CMFB to output
 * ------------------------------------------------------------------------------
 alter rfoutp = 1e-3
 alter rfoutn = 1e-3
 ac dec 40 1k 10g
-let sense = v(XOTA.CMFB) / v(FORCE)
-alter rfoutp = 1e15
-alter rfoutn = 1e15
+let sense_p2 = v(CMFB) / v(FORCE)
+set sense_plot = $curplot
+alter rfoutp = 1e12
+alter rfoutn = 1e12
 alter rfcmfb = 1e-3
 ac dec 40 1k 10g
 let drive = (v(OUTP) + v(OUTN)) / 2 / v(FORCE)
-let loop = -drive * ac2.sense
+let loop = -drive * {$sense_plot}.sense_p2
 let magnitude = db(loop)
 let phase = 180 / pi * cph(loop)
-meas ac unity_hz when magnitude=0 cross=last
-meas ac phase_deg find phase when magnitude=0 cross=last
-let pm = 180 + phase_deg
-set cm_pm = $&pm
-set cm_hz = $&unity_hz
-alter rfcmfb = 1e15
+meas ac cm2_unity when magnitude=0 cross=last
+meas ac cm2_phase find phase when magnitude=0 cross=last
+let cm2_margin = 180 + cm2_phase
+set cm2_pm = $&cm2_margin
+set cm2_hz = $&cm2_unity
+alter rfcmfb = 1e12
 
 * ------------------------------------------------------------------------------
-* Boosters, driven at their reference inputs
+* Boosters in P2, driven at their reference inputs
 * ------------------------------------------------------------------------------
 * With the loop closed, the booster pair sees only VBOOSTN - SOURCEP, so the
 * ratio of the cascode source to that difference is the return ratio of the
@@ -162,36 +210,69 @@ ac dec 40 1k 10g
 let loop = v(XOTA.SOURCEP) / (v(VBOOSTN) - v(XOTA.SOURCEP))
 let magnitude = db(loop)
 let phase = 180 / pi * cph(loop)
-meas ac unity_hz when magnitude=0 cross=last
-meas ac phase_deg find phase when magnitude=0 cross=last
-let pm = 180 + phase_deg
-set boostn_pm = $&pm
-set boostn_hz = $&unity_hz
-alter rfbstn = 1e15
+meas ac boostn_unity when magnitude=0 cross=last
+meas ac boostn_phase find phase when magnitude=0 cross=last
+let boostn_margin = 180 + boostn_phase
+set boostn_pm = $&boostn_margin
+set boostn_hz = $&boostn_unity
+alter rfbstn = 1e12
 
 alter rfbstp = 1e-3
 ac dec 40 1k 10g
 let loop = v(XOTA.DRAINP) / (v(VBOOSTP) - v(XOTA.DRAINP))
 let magnitude = db(loop)
 let phase = 180 / pi * cph(loop)
-meas ac unity_hz when magnitude=0 cross=last
-meas ac phase_deg find phase when magnitude=0 cross=last
-let pm = 180 + phase_deg
-set boostp_pm = $&pm
-set boostp_hz = $&unity_hz
+meas ac boostp_unity when magnitude=0 cross=last
+meas ac boostp_phase find phase when magnitude=0 cross=last
+let boostp_margin = 180 + boostp_phase
+set boostp_pm = $&boostp_margin
+set boostp_hz = $&boostp_unity
+alter rfbstp = 1e12
+
+* ------------------------------------------------------------------------------
+* Common-mode loop in P1
+* ------------------------------------------------------------------------------
+* In P1 the outputs are shorted, the next stage is off the outputs and the
+* switched capacitors sit between the outputs and CMFB. The circuit is reset
+* first, so that the operating point starts again from the node set.
+reset
+alter vphase dc = 0
+alter rfoutp = 1e-3
+alter rfoutn = 1e-3
+ac dec 40 1k 10g
+let sense_p1 = v(CMFB) / v(FORCE)
+set sense_plot = $curplot
+alter rfoutp = 1e12
+alter rfoutn = 1e12
+alter rfcmfb = 1e-3
+ac dec 40 1k 10g
+let drive = (v(OUTP) + v(OUTN)) / 2 / v(FORCE)
+let loop = -drive * {$sense_plot}.sense_p1
+let magnitude = db(loop)
+let phase = 180 / pi * cph(loop)
+meas ac cm1_unity when magnitude=0 cross=last
+meas ac cm1_phase find phase when magnitude=0 cross=last
+let cm1_margin = 180 + cm1_phase
+set cm1_pm = $&cm1_margin
+set cm1_hz = $&cm1_unity
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-let worst = $boostn_pm
+let booster_worst = $boostn_pm
 if $boostp_pm < $boostn_pm
-  let worst = $boostp_pm
+  let booster_worst = $boostp_pm
 end
-echo "loop unity $diff_hz Hz, CMFB unity $cm_hz Hz, boosters $boostn_hz Hz and $boostp_hz Hz"
-echo "booster margins: NMOS $boostn_pm deg, PMOS $boostp_pm deg"
+let cm_worst = $cm2_pm
+if $cm1_pm < $cm2_pm
+  let cm_worst = $cm1_pm
+end
+echo "CMFB unity $cm2_hz Hz in P2 and $cm1_hz Hz in P1, margins $cm2_pm and $cm1_pm deg"
+echo "boosters unity $boostn_hz Hz and $boostp_hz Hz, margins $boostn_pm and $boostp_pm deg"
+echo "loop_unity_mhz = $diff_mhz"
 echo "phase_margin_deg = $diff_pm"
-echo "cm_phase_margin_deg = $cm_pm"
-echo "booster_phase_margin_deg = $&worst"
+echo "cm_phase_margin_deg = $&cm_worst"
+echo "booster_phase_margin_deg = $&booster_worst"
 .endc
 
 .end

@@ -7,21 +7,13 @@ OTA differential DC gain at +/-0.35 V output
 .include circuits/bias.spice
 
 * ------------------------------------------------------------------------------
-* Supplies, controls in the amplification phase
+* Supplies and power-down
 * ------------------------------------------------------------------------------
 VDD     VDD      0     {vdd}
 VLOW    LOW      0     0
 VHIGH   HIGH     0     {vdd}
 RPD     LOW      PD    100
 RPDB    HIGH     PDB   100
-RP1     LOW      P1    100
-RP1B    HIGH     P1B   100
-RP1E    LOW      P1E   100
-RP1EB   HIGH     P1EB  100
-RP2     HIGH     P2    100
-RP2B    LOW      P2B   100
-RINIT   LOW      INIT  100
-RINITB  HIGH     INITB 100
 
 * ------------------------------------------------------------------------------
 * Ladder midpoint
@@ -33,8 +25,14 @@ RMID    MID      VCM   6k
 * Bias and OTA
 * ------------------------------------------------------------------------------
 XBIAS   PD PDB VCMI NBIAS VBN VBP VBOOSTN VBOOSTP VDD 0 bias
-XOTA    SUMP SUMN OUTP OUTN VCMI VCM VBN VBP VBOOSTN VBOOSTP
-+       P1 P1B P1E P1EB P2 P2B INIT INITB PD PDB VDD 0 ota
+XOTA    SUMP SUMN OUTP OUTN CMFB TOPP TOPN BOTTOMP BOTTOMN VBN VBP VBOOSTN VBOOSTP
++       PD PDB VDD 0 ota
+
+* switched capacitors as in P2
+RTOPP   TOPP     VCM   1k
+RTOPN   TOPN     VCM   1k
+RBOTP   BOTTOMP  VBP   1k
+RBOTN   BOTTOMN  VBP   1k
 CNBIAS  NBIAS    0     100f
 
 * ------------------------------------------------------------------------------
@@ -42,7 +40,7 @@ CNBIAS  NBIAS    0     100f
 * ------------------------------------------------------------------------------
 * The drive sits at 2 Vcmi - VCM so the summing nodes rest at Vcmi. The 1 Gohm
 * network loads each output far less than its own resistance of a few Mohm.
-VDIFF   DIFF     0     0
+VDIFF   DIFF     0     dc 0 ac 0
 BDRVP   DRVP     0     V = 2*v(VCMI) - v(VCM) + v(DIFF)/2
 BDRVN   DRVN     0     V = 2*v(VCMI) - v(VCM) - v(DIFF)/2
 RINP    DRVP     SUMP  1G
@@ -57,7 +55,7 @@ RFBN    OUTN     SUMN  1G
 * solution of its own. Its settled state holds CMFB - Vout,cm = VBP - VCM, which
 * this source imposes on the OTA's CMFB node, clamped to the rails so that the
 * solver never visits a state above VDD.
-BCMFB   XOTA.CMFB 0    V = min(max(v(VBP) + (v(OUTP) + v(OUTN))/2 - v(VCM), 0), {vdd})
+BCMFB   CMFB     0    V = min(max(v(VBP) + (v(OUTP) + v(OUTN))/2 - v(VCM), 0), {vdd})
 
 * A 1 Tohm shunt on every node lets the operating point converge through the
 * four booster loops; it is five decades above the output resistance.
@@ -67,31 +65,43 @@ BCMFB   XOTA.CMFB 0    V = min(max(v(VBP) + (v(OUTP) + v(OUTN))/2 - v(VCM), 0), 
 set num_threads=1
 
 * ------------------------------------------------------------------------------
-* Positive output, differential drive near -0.35 V
+* Drive for each output sign
 * ------------------------------------------------------------------------------
-dc VDIFF -0.354 -0.346 0.001
+* Each operating point is found by a DC sweep. The gain is then an AC run
+* about it, because the summing-node difference at 90 dB is tens of nV, below
+* the DC solver's tolerances.
+dc VDIFF -0.4 0.4 0.01
 let vout = v(OUTP) - v(OUTN)
-let vin = v(SUMP) - v(SUMN)
-let gain = deriv(vout) / deriv(vin)
-meas dc gain_positive find gain when vout=0.35
-let magnitude = abs(gain_positive)
-set positive = $&magnitude
+meas dc drive_positive find v(DIFF) when vout=0.35
+meas dc drive_negative find v(DIFF) when vout=-0.35
+set positive_drive = $&drive_positive
+set negative_drive = $&drive_negative
+
+* ------------------------------------------------------------------------------
+* Positive output
+* ------------------------------------------------------------------------------
+alter VDIFF dc = $positive_drive
+alter VDIFF ac = 1
+ac dec 1 1 10
+let gain_positive = mag((v(OUTP) - v(OUTN)) / (v(SUMP) - v(SUMN)))
+let positive_dc = gain_positive[0]
+set positive = $&positive_dc
 
 * ------------------------------------------------------------------------------
 * Negative output
 * ------------------------------------------------------------------------------
-dc VDIFF 0.346 0.354 0.001
-let vout = v(OUTP) - v(OUTN)
-let vin = v(SUMP) - v(SUMN)
-let gain = deriv(vout) / deriv(vin)
-meas dc gain_negative find gain when vout=-0.35
+alter VDIFF dc = $negative_drive
+ac dec 1 1 10
+let gain_negative = mag((v(OUTP) - v(OUTN)) / (v(SUMP) - v(SUMN)))
+let negative_dc = gain_negative[0]
+set negative = $&negative_dc
 
-let worst = abs(gain_negative)
+let worst = negative_dc
 if worst > $positive
   let worst = $positive
 end
 let dc_gain_db = 20 * log10(worst)
-echo "gain at +0.35 V: $positive, at -0.35 V: $&gain_negative"
+echo "gain at +0.35 V: $positive, at -0.35 V: $negative"
 echo "dc_gain_db = $&dc_gain_db"
 .endc
 

@@ -12,6 +12,8 @@ mountfold power: converting, then power-down with the clock held high and low
 .include circuits/unit_switches.spice
 .include circuits/capacitor_array.spice
 .include circuits/ota.spice
+.include circuits/ota_switches.spice
+.include benches/next_stage.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -21,6 +23,7 @@ VREFPS  refp   0 {vcm + vref/2}
 VREFNS  refn   0 {vcm - vref/2}
 VLADPS  ladp   0 {vcm + vref/2}
 VLADNS  ladn   0 {vcm - vref/2}
+VDDL    vddl   0 {vdd}
 RREFP   refp   refp1   10
 RREFN   refn   refn1   10
 RLADP   ladp   ladp1   10
@@ -41,18 +44,26 @@ RPD     pds    pd   50
 * ------------------------------------------------------------------------------
 * Input and stage
 * ------------------------------------------------------------------------------
-* Alternating levels so that codes and the residue move every cycle.
+* +-0.2 V differential on alternate cycles, codes 6 and 2, so the residue
+* swings between -0.2 and +0.2 V every cycle.
 VCMP    cmp    0 {vcm}
 VCMN    cmn    0 {vcm}
-VSTP    inps   cmp pulse(-0.1 0.15 85n 1n 1n 99n 200n)
-VSTN    cmn    inns pulse(-0.1 0.15 85n 1n 1n 99n 200n)
+VSTP    inps   cmp pulse(-0.1 0.1 85n 1n 1n 99n 200n)
+VSTN    cmn    inns pulse(-0.1 0.1 85n 1n 1n 99n 200n)
 RINP    inps   inp  50
 RINN    inns   inn  50
 X1 inp inn refp1 refn1 ladp1 ladn1 clk pd resp resn code3 code2 code1 code0 ready vdd 0 mountfold
 
-* next stage's sampling network, estimated
-CLOADP  resp   0 1.7p
-CLOADN  resn   0 1.7p
+* the load runs on this stage's own phases, swapped, from its own supply and
+* references, so that none of its current is counted, and its missing OTA
+* holds its outputs at VCM
+VLOADCM loadcm 0 {vcm}
+VREFPL  refpls 0 {vcm + vref/2}
+VREFNL  refnls 0 {vcm - vref/2}
+RREFPL  refpls refpl   10
+RREFNL  refnls refnl   10
+X2 resp resn refpl refnl x1.xcore.p2 x1.xcore.p2b x1.xcore.p2e x1.xcore.p2eb
++ x1.xcore.p1 x1.xcore.p1b pd x1.xcore.pdb loadcm vddl 0 next_stage
 
 .control
 set num_threads=1

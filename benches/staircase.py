@@ -3,6 +3,7 @@
 # staircase.py  residue error and code checks of the staircase bench
 # ==============================================================================
 
+import math
 import sys
 from pathlib import Path
 
@@ -10,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, column, crossings, environment,  # noqa: E402
                      read_wrdata, run_post, sample)
 
-WARMUP_CYCLES = 4
 REFERENCE_OHMS = 10.0
 RESIDUE_LIMIT = 0.35
 
@@ -30,40 +30,52 @@ def ideal_residue(vin, code, vref):
     return 4 * (vin - (code - 4) * vref / 4)
 
 
+def in_circuit_gain(output, summing):
+    """OTA gain in dB from the output and summing-node differences."""
+    if summing == 0:
+        return math.inf
+    return 20 * math.log10(abs(output / summing))
+
+
 def evaluate(columns, vdd, vref):
     """Figures of one staircase record."""
     time = column(columns, "time")
     half = vdd / 2
     p1e_falls = crossings(time, column(columns, "v(x1.xcore.p1e)"), half, "fall")
     p2e_falls = crossings(time, column(columns, "v(x1.xcore.p2e)"), half, "fall")
-    # a P2E fall can come before the first clock edge, so each point is found
-    # from its own sampling instant, the P1E fall of its cycle
-    needed = WARMUP_CYCLES + 16
-    if len(p1e_falls) < needed:
-        raise MeasureError(f"{len(p1e_falls)} falls of P1E, {needed} needed")
+    ready_rises = crossings(time, column(columns, "v(ready)"), half, "rise")
+    if not ready_rises:
+        raise MeasureError("READY never rose")
+    # every point is sampled after READY, at its own P1E fall
+    sampling = [t for t in p1e_falls if t > ready_rises[0]]
+    if len(sampling) < 17:
+        raise MeasureError(f"{len(sampling)} falls of P1E after READY, 17 needed")
 
     residue = [p - n for p, n in zip(column(columns, "v(resp)"), column(columns, "v(resn)"))]
     stimulus = [p - n for p, n in zip(column(columns, "v(inps)"), column(columns, "v(inns)"))]
     decisions = [column(columns, f"v(x1.d{k})") for k in range(1, 9)]
     code_bits = [column(columns, f"v(code{bit})") for bit in range(4)]
+    summing = [p - n for p, n in zip(column(columns, "v(x1.xcore.sump)"),
+                                     column(columns, "v(x1.xcore.sumn)"))]
     refp_current = [(a - b) / REFERENCE_OHMS
                     for a, b in zip(column(columns, "v(refp)"), column(columns, "v(refp1)"))]
     refn_current = [(a - b) / REFERENCE_OHMS
                     for a, b in zip(column(columns, "v(refn)"), column(columns, "v(refn1)"))]
 
     errors = []
+    gains = []
     code_errors = 0
     peak = 0.0
     refp_worst = refn_worst = 0.0
     for point, expected in enumerate(levels(vref)):
-        sampled = p1e_falls[WARMUP_CYCLES + point]
+        sampled = sampling[point]
         later = [t for t in p2e_falls if t > sampled]
         if not later:
             raise MeasureError(f"point {point}: no residue after the sampling instant")
         amplify_end = later[0]
         # CODE is registered on the clock edge just before P2E falls, so it is
         # read half a cycle later, at the next sampling instant
-        following = [t for t in p1e_falls if t > amplify_end]
+        following = [t for t in sampling if t > amplify_end]
         if not following:
             raise MeasureError(f"point {point}: no code after the residue")
         next_cycle = following[0]
@@ -75,6 +87,7 @@ def evaluate(columns, vdd, vref):
         value = sample(time, residue, amplify_end)
         errors.append(value - ideal_residue(vin, count, vref))
         peak = max(peak, abs(value))
+        gains.append(in_circuit_gain(value, sample(time, summing, amplify_end)))
 
         code = sum((sample(time, wave, next_cycle) > half) << bit for bit, wave in enumerate(code_bits))
         ideal = sum(vin > threshold for threshold in thresholds(vref))
@@ -88,6 +101,7 @@ def evaluate(columns, vdd, vref):
         "residue_error_mv": max(abs(error) for error in errors) * 1e3,
         "code_errors": code_errors,
         "residue_peak_v": peak,
+        "ota_gain_in_circuit_db": min(gains),
         "vrefp_dc_ua": refp_worst * 1e6,
         "vrefn_dc_ua": refn_worst * 1e6,
         "point_errors_mv": [error * 1e3 for error in errors],

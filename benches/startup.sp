@@ -6,7 +6,9 @@ Bias start-up after supply ramps and after power-down release
 
 * Copy A ramps VDD in 1 us and copy B in 100 us, both with PD low. Copy C ramps
 * in 1 us with PD high and releases PD at 1.5 us. Each copy drives gate loads
-* equal to the OTA tail, loads and booster tails, and one comparator device.
+* equal to the OTA tail, loads and booster tails and the eight comparators'
+* tails. Currents must settle to 5% and Vcmi and the booster references to
+* 5 mV.
 
 .param release=1.5u
 
@@ -29,9 +31,9 @@ ELOADA  LOADA   0      VDDA 0 1
 VLOADA  LOADA   DLOADA 0.4
 XLOADA  DLOADA VBPA VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=46
 
-* Comparator bias device, booster inputs and top-plate switches
+* Comparators' tails, booster inputs and top-plate switches
 VCOMPA  DCOMPA  0      0.6
-XCOMPA  DCOMPA NBIASA 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+XCOMPA  DCOMPA NBIASA 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
 CBNA    VBOOSTNA 0     40f
 CBPA    VBOOSTPA 0     40f
 CCMIA   VCMIA   0      50f
@@ -55,9 +57,9 @@ ELOADB  LOADB   0      VDDB 0 1
 VLOADB  LOADB   DLOADB 0.4
 XLOADB  DLOADB VBPB VDDB VDDB sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=46
 
-* Comparator bias device, booster inputs and top-plate switches
+* Comparators' tails, booster inputs and top-plate switches
 VCOMPB  DCOMPB  0      0.6
-XCOMPB  DCOMPB NBIASB 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+XCOMPB  DCOMPB NBIASB 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
 CBNB    VBOOSTNB 0     40f
 CBPB    VBOOSTPB 0     40f
 CCMIB   VCMIB   0      50f
@@ -81,9 +83,9 @@ ELOADC  LOADC   0      VDDC 0 1
 VLOADC  LOADC   DLOADC 0.4
 XLOADC  DLOADC VBPC VDDC VDDC sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=46
 
-* Comparator bias device, booster inputs and top-plate switches
+* Comparators' tails, booster inputs and top-plate switches
 VCOMPC  DCOMPC  0      0.6
-XCOMPC  DCOMPC NBIASC 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+XCOMPC  DCOMPC NBIASC 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
 CBNC    VBOOSTNC 0     40f
 CBPC    VBOOSTPC 0     40f
 CCMIC   VCMIC   0      50f
@@ -92,9 +94,9 @@ CCMIC   VCMIC   0      50f
 set num_threads=1
 
 * ------------------------------------------------------------------------------
-* Settling of each bias current to 5% of its end value
+* Settling of each bias current to 5% and each reference voltage to 5 mV
 * ------------------------------------------------------------------------------
-* Each case takes the last sample outside the band, less the time of its ramp
+* Each case takes the last sample outside its band, less the time of its ramp
 * end or PD fall.
 tran 0.5n 3u 0 1n
 let worst = 0
@@ -103,6 +105,15 @@ foreach probe vtaila vloada vcompa
   let current = abs(i($probe))
   let final = current[length(current) - 1]
   let outside = abs(current - final) gt 0.05 * final
+  let last = vecmax(time * outside) - start
+  if last > worst
+    let worst = last
+  end
+end
+foreach node vcmia vboostna vboostpa
+  let level = v($node)
+  let final = level[length(level) - 1]
+  let outside = abs(level - final) gt 5m
   let last = vecmax(time * outside) - start
   if last > worst
     let worst = last
@@ -118,6 +129,15 @@ foreach probe vtailc vloadc vcompc
     let worst = last
   end
 end
+foreach node vcmic vboostnc vboostpc
+  let level = v($node)
+  let final = level[length(level) - 1]
+  let outside = abs(level - final) gt 5m
+  let last = vecmax(time * outside) - start
+  if last > worst
+    let worst = last
+  end
+end
 set first = $&worst
 
 * Copy B is read only around the end of its ramp, so its steps may be longer.
@@ -128,6 +148,15 @@ foreach probe vtailb vloadb vcompb
   let current = abs(i($probe))
   let final = current[length(current) - 1]
   let outside = abs(current - final) gt 0.05 * final
+  let last = vecmax(time * outside) - start
+  if last > worst
+    let worst = last
+  end
+end
+foreach node vcmib vboostnb vboostpb
+  let level = v($node)
+  let final = level[length(level) - 1]
+  let outside = abs(level - final) gt 5m
   let last = vecmax(time * outside) - start
   if last > worst
     let worst = last

@@ -10,49 +10,63 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, column, crossings, dft_samples,  # noqa: E402
                      environment, read_wrdata, run_post, sample)
+from staircase import ideal_residue  # noqa: E402
 
-FIRST_SAMPLE = 5
 SAMPLES = 10
 RIPPLE_PERIODS = 2
 STAGE_GAIN = 4
 
 
-def residues_at(time, columns, p2e_name, positive, negative, vdd, first_sampling):
-    # P2 can be high before the first clock edge, so cycles are counted from
-    # the first sampling instant
-    falls = [t for t in crossings(time, column(columns, p2e_name), vdd / 2, "fall") if t > first_sampling]
-    if len(falls) < FIRST_SAMPLE + SAMPLES:
-        raise MeasureError(f"{len(falls)} falls of {p2e_name}, {FIRST_SAMPLE + SAMPLES} needed")
-    falls = falls[FIRST_SAMPLE:FIRST_SAMPLE + SAMPLES]
-    return falls, [sample(time, column(columns, positive), t) - sample(time, column(columns, negative), t)
-                   for t in falls]
+def evaluate(columns, vdd, vref):
+    """Ripple and residue error sampled once a cycle after READY, compared at 2 MHz.
 
-
-def evaluate(columns, vdd):
-    """Ripple and residue difference sampled once a cycle, compared at 2 MHz."""
+    Each residue is compared with 4(Vin - Vdac) for the code its comparators
+    chose, so the input pattern's own content never reaches the 2 MHz bin.
+    """
     time = column(columns, "time")
-    sampling = crossings(time, column(columns, "v(x1.xcore.p1e)"), vdd / 2, "fall")
-    if not sampling:
-        raise MeasureError("no fall of P1E")
-    falls, rippled = residues_at(time, columns, "v(x1.xcore.p2e)", "v(resp1)", "v(resn1)", vdd, sampling[0])
-    _, clean = residues_at(time, columns, "v(x3.p2e)", "v(resp3)", "v(resn3)", vdd, sampling[0])
-    supply = [sample(time, column(columns, "v(vddr)"), t) for t in falls]
+    half = vdd / 2
+    ready_rises = crossings(time, column(columns, "v(ready)"), half, "rise")
+    if not ready_rises:
+        raise MeasureError("READY never rose")
+    sampling = [t for t in crossings(time, column(columns, "v(x1.xcore.p1e)"), half, "fall")
+                if t > ready_rises[0]]
+    p2e_falls = crossings(time, column(columns, "v(x1.xcore.p2e)"), half, "fall")
 
-    ripple = dft_samples(supply, RIPPLE_PERIODS)
-    if ripple < 1e-3:
-        raise MeasureError(f"supply ripple of {ripple * 1e3:.3f} mV, no ripple applied")
-    residue = dft_samples([a - b for a, b in zip(rippled, clean)], RIPPLE_PERIODS)
-    if residue == 0:
-        raise MeasureError("residue difference exactly zero, the stages did not run apart")
+    residue = [p - n for p, n in zip(column(columns, "v(resp)"), column(columns, "v(resn)"))]
+    stimulus = [p - n for p, n in zip(column(columns, "v(inps)"), column(columns, "v(inns)"))]
+    decisions = [column(columns, f"v(x1.d{k})") for k in range(1, 9)]
+    supply = column(columns, "v(vdd)")
+
+    errors = []
+    ripple = []
+    for sampled in sampling[:SAMPLES]:
+        later = [t for t in p2e_falls if t > sampled]
+        if not later:
+            raise MeasureError(f"no residue after the sampling instant at {sampled * 1e9:.1f} ns")
+        count = sum(sample(time, wave, later[0]) > half for wave in decisions)
+        vin = sample(time, stimulus, sampled)
+        errors.append(sample(time, residue, later[0]) - ideal_residue(vin, count, vref))
+        ripple.append(sample(time, supply, later[0]))
+    if len(errors) < SAMPLES:
+        raise MeasureError(f"{len(errors)} samples after READY, {SAMPLES} needed")
+
+    applied = dft_samples(ripple, RIPPLE_PERIODS)
+    if applied < 1e-3:
+        raise MeasureError(f"supply ripple of {applied * 1e3:.3f} mV, no ripple applied")
+    error = dft_samples(errors, RIPPLE_PERIODS)
+    if error == 0:
+        raise MeasureError("residue error has exactly nothing at 2 MHz")
     return {
-        "psrr_db": 20 * math.log10(ripple / (residue / STAGE_GAIN)),
-        "ripple_mv": ripple * 1e3,
-        "residue_ripple_mv": residue * 1e3,
+        "psrr_db": 20 * math.log10(applied / (error / STAGE_GAIN)),
+        "ripple_mv": applied * 1e3,
+        "residue_ripple_mv": error * 1e3,
+        "residue_error_mean_mv": sum(errors) / len(errors) * 1e3,
     }
 
 
 def measure_folder(folder):
-    return evaluate(read_wrdata(folder / "supply.txt"), environment("SIGNOFF_VDD"))
+    return evaluate(read_wrdata(folder / "supply.txt"),
+                    environment("SIGNOFF_VDD"), environment("SIGNOFF_VREF"))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
-mountfold wake-up: PD released mid-P1, then 1 ns before a clock edge
+mountfold wakeup: clocks from PD falling to a settled residue and READY
 * ==============================================================================
-* wakeup.sp  clocks from PD falling to a settled residue, and READY
+* wakeup.sp  wake-up after power-down, two PD phases
 * ==============================================================================
 
 .include circuits/mountfold.spice
@@ -12,6 +12,7 @@ mountfold wake-up: PD released mid-P1, then 1 ns before a clock edge
 .include circuits/unit_switches.spice
 .include circuits/capacitor_array.spice
 .include circuits/ota.spice
+.include circuits/ota_switches.spice
 .include benches/next_stage.spice
 
 * ------------------------------------------------------------------------------
@@ -28,39 +29,26 @@ RREFP2  refp   refp2   10
 RREFN2  refn   refn2   10
 
 * ------------------------------------------------------------------------------
-* Clocks and power-down
+* Clock and power-down
 * ------------------------------------------------------------------------------
-* PD is high for 1 us, falls mid-P1 at 1035 ns, rises again at 2230 ns and
-* falls at 3309 ns, 1 ns before the clock edge at 3310 ns.
+* PD is held long enough for every power-down clamp to bring its node to the
+* state that a long sleep leaves, then falls mid-P1 at 135 ns. It rises again
+* at 1340 ns and falls at 1509 ns, 1 ns before the clock edge at 1510 ns.
 VCLK1   clks1  0 pulse(0 {vdd} 10n 0.5n 0.5n 49.5n 100n)
 RCLK1   clks1  clk1 50
-VPD     pds    0 pwl(0 0 0.5n {vdd} 1035n {vdd} 1035.5n 0 2230n 0 2230.5n {vdd}
-+ 3308.5n {vdd} 3309n 0)
+VPD     pds    0 pwl(0 0 0.5n {vdd} 135n {vdd} 135.5n 0 1340n 0 1340.5n {vdd}
++ 1508.5n {vdd} 1509n 0)
 RPD1    pds    pd1  50
-
-* next stage's phases, on the inverted clock: it samples at our P2E fall
-VLP1    lp1s   0 pulse(0 {vdd} 62.35n 0.3n 0.3n 48.35n 100n)
-VLP1B   lp1bs  0 pulse({vdd} 0 62.35n 0.3n 0.3n 48.35n 100n)
-VLP1E   lp1es  0 pulse(0 {vdd} 62.35n 0.3n 0.3n 47.8n 100n)
-VLP2    lp2s   0 pulse(0 {vdd} 12.35n 0.3n 0.3n 48.35n 100n)
-VLP2B   lp2bs  0 pulse({vdd} 0 12.35n 0.3n 0.3n 48.35n 100n)
-RLP1    lp1s   lp1  50
-RLP1B   lp1bs  lp1b 50
-RLP1E   lp1es  lp1e 50
-RLP2    lp2s   lp2  50
-RLP2B   lp2bs  lp2b 50
-VLCMI   lcmi   0 1.07
-VLCM    lcm    0 {vcm}
 
 * ------------------------------------------------------------------------------
 * Input
 * ------------------------------------------------------------------------------
-* Two levels on different codes, changed in P2 so that every cycle's residue
-* moves by about 0.4 V.
+* +-0.2 V differential on alternate cycles, codes 6 and 2, so the residue
+* swings between -0.2 and +0.2 V every cycle.
 VCMP    cmp    0 {vcm}
 VCMN    cmn    0 {vcm}
-VSTP    inps   cmp pulse(-0.1 0.15 85n 1n 1n 99n 200n)
-VSTN    cmn    inns pulse(-0.1 0.15 85n 1n 1n 99n 200n)
+VSTP    inps   cmp pulse(-0.1 0.1 85n 1n 1n 99n 200n)
+VSTN    cmn    inns pulse(-0.1 0.1 85n 1n 1n 99n 200n)
 RINP    inps   inp  50
 RINN    inns   inn  50
 
@@ -68,7 +56,11 @@ RINN    inns   inn  50
 * Stage under test and its load
 * ------------------------------------------------------------------------------
 X1 inp inn refp1 refn1 ladp1 ladn1 clk1 pd1 resp resn code3 code2 code1 code0 ready vdd 0 mountfold
-X2 resp resn refp2 refn2 lp1 lp1b lp1e lp2 lp2b lcmi lcm vdd 0 next_stage
+* the load runs on this stage's own phases, swapped, and its missing OTA holds
+* its outputs at VCM
+VLOADCM loadcm 0 {vcm}
+X2 resp resn refp2 refn2 x1.xcore.p2 x1.xcore.p2b x1.xcore.p2e x1.xcore.p2eb
++ x1.xcore.p1 x1.xcore.p1b pd1 x1.xcore.pdb loadcm vdd 0 next_stage
 
 .control
 set num_threads=1
@@ -77,7 +69,7 @@ set wr_vecnames
 save v(resp) v(resn) v(inps) v(inns) v(clks1) v(pds) v(ready)
 + v(x1.xcore.p1e) v(x1.xcore.p2e)
 + v(x1.d1) v(x1.d2) v(x1.d3) v(x1.d4) v(x1.d5) v(x1.d6) v(x1.d7) v(x1.d8)
-tran 0.1n 4420n 0 2n
+tran 0.1n 2680n 0 2n
 wrdata wakeup.txt v(resp) v(resn) v(inps) v(inns) v(clks1) v(pds) v(ready)
 + v(x1.xcore.p1e) v(x1.xcore.p2e)
 + v(x1.d1) v(x1.d2) v(x1.d3) v(x1.d4) v(x1.d5) v(x1.d6) v(x1.d7) v(x1.d8)

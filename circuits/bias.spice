@@ -25,23 +25,32 @@ XMS3  SENSE PD VDD VDD        sky130_fd_pr__pfet_01v8     w=0.42 l=8 nf=1 ad=0.1
 * ------------------------------------------------------------------------------
 * Tail bias VBN, OTA tail density
 * ------------------------------------------------------------------------------
-XMP3  VBN PB VDD VDD          sky130_fd_pr__pfet_01v8     w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ gm/ID 10.6, L 1, 10 uA
-XMN3  VBN VBN VSS VSS         sky130_fd_pr__nfet_01v8     w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58      $ gm/ID 14.8, L 1, 10 uA
+* Four copies, so the 2.4 pF of the OTA's tail gates charges within 40 ns of PD
+* falling. The wide mirrors hang on their own diode PC rather than on PB, whose
+* 10 uA could not slew their gates at start-up.
+XMN9  PC NB VSS VSS           sky130_fd_pr__nfet_01v8     w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4   $ gm/ID 14.8, L 1, 40 uA
+XMP8  PC PC VDD VDD           sky130_fd_pr__pfet_01v8     w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4    $ gm/ID 10.6, L 1, 40 uA
+XMP3  VBN PC VDD VDD          sky130_fd_pr__pfet_01v8     w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4  $ gm/ID 10.6, L 1, 40 uA
+XMN3  VBN VBN VSS VSS         sky130_fd_pr__nfet_01v8     w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4 $ gm/ID 14.8, L 1, 40 uA
 
 * ------------------------------------------------------------------------------
 * Load and CMFB bias VBP, OTA load density
 * ------------------------------------------------------------------------------
-XMN4  VBP NB VSS VSS          sky130_fd_pr__nfet_01v8     w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2  $ gm/ID 14.8, L 1, 20 uA
-XMP4  VBP VBP VDD VDD         sky130_fd_pr__pfet_01v8     w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ gm/ID 9.8, L 1, 20 uA
+* Eight copies, so that while INIT holds CMFB on VBP the loads' 3.2 pF of gate
+* falls from VDD within 50 ns of PD falling.
+XMN4  VBP NB VSS VSS          sky130_fd_pr__nfet_01v8     w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=8 mult=8  $ gm/ID 14.8, L 1, 80 uA
+XMP4  VBP VBP VDD VDD         sky130_fd_pr__pfet_01v8     w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8  $ gm/ID 9.8, L 1, 80 uA
 
 * ------------------------------------------------------------------------------
 * Input common mode, Vcmi = Vt + 2Vov
 * ------------------------------------------------------------------------------
 * XMN5 is the input device at its current density. XMN6 runs in triode with its
-* gate on VCMI so STACK sits just above the tail's saturation voltage.
-XMP5  VCMI PB VDD VDD         sky130_fd_pr__pfet_01v8     w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ gm/ID 10.6, L 1, 10 uA
-XMN5  VCMI VCMI STACK VSS     sky130_fd_pr__nfet_01v8     w=1.5 l=0.4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ gm/ID 12.0, L 0.4, 10 uA
-XMN6  STACK VCMI VSS VSS      sky130_fd_pr__nfet_01v8     w=1 l=1.8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ triode, L 1.8, 10 uA
+* gate on VCMI so STACK sits just above the tail's saturation voltage. The stack
+* runs eight copies at 80 uA, because one copy's conductance of about 10 uS
+* with the 2 pF left Vcmi drifting for 700 ns after PD at ss and -20 C.
+XMP5  VCMI PC VDD VDD         sky130_fd_pr__pfet_01v8     w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8      $ gm/ID 10.6, L 1, 80 uA
+XMN5  VCMI VCMI STACK VSS     sky130_fd_pr__nfet_01v8     w=1.5 l=0.4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=8 mult=8  $ gm/ID 12.0, L 0.4, 10 uA a copy
+XMN6  STACK VCMI VSS VSS      sky130_fd_pr__nfet_01v8     w=1 l=1.8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8      $ triode, L 1.8, 10 uA a copy
 XCV1  VCMI VSS                sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2   $ 1 pF, two make the 2 pF on VCMI
 XCV2  VCMI VSS                sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2   $ 1 pF, two make the 2 pF on VCMI
 
@@ -65,6 +74,7 @@ XMN8  NBIAS NBIAS VSS VSS     sky130_fd_pr__nfet_01v8     w=2 l=1 nf=1 ad=0.58 a
 * Power down
 * ------------------------------------------------------------------------------
 XMD1  PB PDB VDD VDD          sky130_fd_pr__pfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size, power-down clamp
+XMD10 PC PDB VDD VDD          sky130_fd_pr__pfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size, power-down clamp
 XMD2  NB PD VSS VSS           sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size, power-down clamp
 XMD3  SENSE PD VSS VSS        sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size, power-down clamp
 XMD4  VBN PD VSS VSS          sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size, power-down clamp

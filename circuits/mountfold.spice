@@ -41,7 +41,17 @@ XSW8 INP INN GATEP GATEN BP8 BN8 D8 DB8 P2 P2B VREFP VREFN VDD VSS unit_switches
 * MDAC capacitors and amplifier
 XARRAY BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8
 + SUMP SUMN RESP RESN VSS capacitor_array
-XOTA SUMP SUMN RESP RESN VCMI VCM VBN VBP VBOOSTN VBOOSTP P1 P1B P1E P1EB P2 P2B INIT INITB PD PDB VDD VSS ota
+XOTA SUMP SUMN RESP RESN CMFB TOPP TOPN BOTTOMP BOTTOMN VBN VBP VBOOSTN VBOOSTP
++ PD PDB VDD VSS ota
+XOTASW SUMP SUMN RESP RESN TOPP TOPN BOTTOMP BOTTOMN CMFB VCMI VCM VBP
++ TOPGATE SHORTGATE REFGATE BOTTOMGATE BIASGATE INIT VSS ota_switches
+
+* gate boost of the mid-rail switches, each lifted from the level it passes
+XBOOTTOP    VCMI TOPGATE    P1E P1EB VDD VSS bootstrap
+XBOOTSHORT  VCM  SHORTGATE  P1  P1B  VDD VSS bootstrap
+XBOOTBOTTOM VBP  BOTTOMGATE P1  P1B  VDD VSS bootstrap
+XBOOTREF    VCM  REFGATE    P2  P2B  VDD VSS bootstrap
+XBOOTBIAS   VBP  BIASGATE   P2  P2B  VDD VSS bootstrap
 
 * estimated wire loads between blocks
 CWINP   INP   VSS 60f

@@ -41,23 +41,26 @@ XMPD  OUT PDB VDD VDD         sky130_fd_pr__pfet_01v8     w=1 l=0.15 nf=1 ad=0.2
 * ------------------------------------------------------------------------------
 * OTA
 * ------------------------------------------------------------------------------
-.subckt ota SUMP SUMN OUTP OUTN VCMI VCM VBN VBP VBOOSTN VBOOSTP
-+ P1 P1B P1E P1EB P2 P2B INIT INITB PD PDB VDD VSS
+* The phase switches around the OTA are the schematic cell ota_switches, so
+* this cell holds only what is drawn.
+.subckt ota SUMP SUMN OUTP OUTN CMFB TOPP TOPN BOTTOMP BOTTOMN VBN VBP VBOOSTN
++ VBOOSTP PD PDB VDD VSS
 
 * ------------------------------------------------------------------------------
 * Telescopic core, 446 uA
 * ------------------------------------------------------------------------------
 * XM5 and XM6 are short so that their gates, one |Vgs| below DRAINP, stay above
 * 0.25 V at 1.7 V and -20 C, where the booster's output sink still saturates.
-XM1   SOURCEP SUMP TAIL VSS   sky130_fd_pr__nfet_01v8     w=1.5 l=0.4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=22  $ gm/ID 11.2, L 0.4, 223 uA
-XM2   SOURCEN SUMN TAIL VSS   sky130_fd_pr__nfet_01v8     w=1.5 l=0.4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=22  $ gm/ID 11.2, L 0.4, 223 uA
-XM3   OUTP GATEN1 SOURCEP VSS sky130_fd_pr__nfet_01v8     w=50 l=0.5 nf=10 ad=7.975 as=7.975 pd=58.19 ps=58.19     $ gm/ID 13.4, L 0.5, 223 uA
-XM4   OUTN GATEN2 SOURCEN VSS sky130_fd_pr__nfet_01v8     w=50 l=0.5 nf=10 ad=7.975 as=7.975 pd=58.19 ps=58.19     $ gm/ID 13.4, L 0.5, 223 uA
-XM5   OUTP GATEP1 DRAINP VDD  sky130_fd_pr__pfet_01v8     w=220 l=0.2 nf=10 ad=35.09 as=35.09 pd=245.19 ps=245.19  $ gm/ID 15.2, L 0.2, 223 uA
-XM6   OUTN GATEP2 DRAINN VDD  sky130_fd_pr__pfet_01v8     w=220 l=0.2 nf=10 ad=35.09 as=35.09 pd=245.19 ps=245.19  $ gm/ID 15.2, L 0.2, 223 uA
-XM7   DRAINP CMFB VDD VDD     sky130_fd_pr__pfet_01v8     w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=23      $ gm/ID 9.7, L 1, 223 uA
-XM8   DRAINN CMFB VDD VDD     sky130_fd_pr__pfet_01v8     w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=23      $ gm/ID 9.7, L 1, 223 uA
-XM9   TAIL VBN VSS VSS        sky130_fd_pr__nfet_01v8     w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=47      $ gm/ID 14.8, L 1, 446 uA
+* mult equals m on every copied device, so each draws mismatch for its area.
+XM1   SOURCEP SUMP TAIL VSS   sky130_fd_pr__nfet_01v8     w=1.5 l=0.4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=22 mult=22  $ gm/ID 11.2, L 0.4, 223 uA
+XM2   SOURCEN SUMN TAIL VSS   sky130_fd_pr__nfet_01v8     w=1.5 l=0.4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=22 mult=22  $ gm/ID 11.2, L 0.4, 223 uA
+XM3   OUTP GATEN1 SOURCEP VSS sky130_fd_pr__nfet_01v8     w=50 l=0.5 nf=10 ad=7.975 as=7.975 pd=58.19 ps=58.19          $ gm/ID 13.4, L 0.5, 223 uA
+XM4   OUTN GATEN2 SOURCEN VSS sky130_fd_pr__nfet_01v8     w=50 l=0.5 nf=10 ad=7.975 as=7.975 pd=58.19 ps=58.19          $ gm/ID 13.4, L 0.5, 223 uA
+XM5   OUTP GATEP1 DRAINP VDD  sky130_fd_pr__pfet_01v8     w=220 l=0.2 nf=10 ad=35.09 as=35.09 pd=245.19 ps=245.19       $ gm/ID 15.2, L 0.2, 223 uA
+XM6   OUTN GATEP2 DRAINN VDD  sky130_fd_pr__pfet_01v8     w=220 l=0.2 nf=10 ad=35.09 as=35.09 pd=245.19 ps=245.19       $ gm/ID 15.2, L 0.2, 223 uA
+XM7   DRAINP CMFB VDD VDD     sky130_fd_pr__pfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=23 mult=23    $ gm/ID 9.7, L 0.5, 223 uA
+XM8   DRAINN CMFB VDD VDD     sky130_fd_pr__pfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=23 mult=23    $ gm/ID 9.7, L 0.5, 223 uA
+XM9   TAIL VBN VSS VSS        sky130_fd_pr__nfet_01v8     w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=47 mult=47   $ gm/ID 14.8, L 1, 446 uA
 
 * ------------------------------------------------------------------------------
 * Gain boosters, 20 uA NMOS and 32 uA PMOS
@@ -68,57 +71,15 @@ XBP1  GATEP1 DRAINP VBOOSTP VBN PDB VDD VSS   ota_booster_p
 XBP2  GATEP2 DRAINN VBOOSTP VBN PDB VDD VSS   ota_booster_p
 
 * ------------------------------------------------------------------------------
-* Switched-capacitor CMFB
+* Switched-capacitor CMFB capacitors
 * ------------------------------------------------------------------------------
 * CSP and CSN take VCM - VBP in P2 and share it with CCP and CCN in P1, while
-* the summing nodes are reset and the output is shorted.
-XCCP  HOLDP CMFB              sky130_fd_pr__cap_mim_m3_1  w=8.5 l=8.5   $ 150 fF CMFB hold capacitor
-XCCN  HOLDN CMFB              sky130_fd_pr__cap_mim_m3_1  w=8.5 l=8.5   $ 150 fF CMFB hold capacitor
-XCSP  TOPP BOTTOMP            sky130_fd_pr__cap_mim_m3_1  w=6 l=6   $ 76 fF CMFB switched capacitor
-XCSN  TOPN BOTTOMN            sky130_fd_pr__cap_mim_m3_1  w=6 l=6   $ 76 fF CMFB switched capacitor
-XNC1  OUTP INITB HOLDP VSS    sky130_fd_pr__nfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ pair, 4.0 kohm at 0.9 V
-XPC1  OUTP INIT HOLDP VDD     sky130_fd_pr__pfet_01v8     w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ pair, 4.0 kohm at 0.9 V
-XNC2  OUTN INITB HOLDN VSS    sky130_fd_pr__nfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ pair, 4.0 kohm at 0.9 V
-XPC2  OUTN INIT HOLDN VDD     sky130_fd_pr__pfet_01v8     w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ pair, 4.0 kohm at 0.9 V
-XNS1  TOPP P1 HOLDP VSS       sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ pair, 9.9 kohm at 0.9 V
-XPS1  TOPP P1B HOLDP VDD      sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ pair, 9.9 kohm at 0.9 V
-XNS2  TOPN P1 HOLDN VSS       sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ pair, 9.9 kohm at 0.9 V
-XPS2  TOPN P1B HOLDN VDD      sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ pair, 9.9 kohm at 0.9 V
-XNS3  BOTTOMP P1 CMFB VSS     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ pair, 1.7 kohm at 0.6 V
-XPS3  BOTTOMP P1B CMFB VDD    sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ pair, 1.7 kohm at 0.6 V
-XNS4  BOTTOMN P1 CMFB VSS     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ pair, 1.7 kohm at 0.6 V
-XPS4  BOTTOMN P1B CMFB VDD    sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ pair, 1.7 kohm at 0.6 V
-XNS5  TOPP P2 VCM VSS         sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ pair, 9.9 kohm at 0.9 V
-XPS5  TOPP P2B VCM VDD        sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ pair, 9.9 kohm at 0.9 V
-XNS6  TOPN P2 VCM VSS         sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ pair, 9.9 kohm at 0.9 V
-XPS6  TOPN P2B VCM VDD        sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ pair, 9.9 kohm at 0.9 V
-XNS7  BOTTOMP P2 VBP VSS      sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ pair, 1.7 kohm at 0.6 V
-XPS7  BOTTOMP P2B VBP VDD     sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ pair, 1.7 kohm at 0.6 V
-XNS8  BOTTOMN P2 VBP VSS      sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ pair, 1.7 kohm at 0.6 V
-XPS8  BOTTOMN P2B VBP VDD     sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ pair, 1.7 kohm at 0.6 V
-
-* ------------------------------------------------------------------------------
-* CMFB initialisation
-* ------------------------------------------------------------------------------
-* INIT parks CCP and CCN across VCM and VBP, apart from the output, so the OTA
-* draws nothing from the ladder midpoint. PD also opens these switches, since
-* INIT is high in power-down while the capacitors are shorted.
-XNI1A HOLDP INIT HOLD1 VSS    sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 27 kohm with its series device at 0.9 V
-XNI1B HOLD1 PDB VCM VSS       sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size, power-down clamp
-XNI2A HOLDN INIT HOLD2 VSS    sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 27 kohm with its series device at 0.9 V
-XNI2B HOLD2 PDB VCM VSS       sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size, power-down clamp
-XNI3A CMFB INIT HOLD3 VSS     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 3.5 kohm with its series device at 0.6 V
-XNI3B HOLD3 PDB VBP VSS       sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size, power-down clamp
-
-* ------------------------------------------------------------------------------
-* Top plates and output reset
-* ------------------------------------------------------------------------------
-XNT1  SUMP P1E VCMI VSS       sky130_fd_pr__nfet_01v8     w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ pair, 2.3 kohm at Vcmi
-XPT1  SUMP P1EB VCMI VDD      sky130_fd_pr__pfet_01v8     w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ pair, 2.3 kohm at Vcmi
-XNT2  SUMN P1E VCMI VSS       sky130_fd_pr__nfet_01v8     w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ pair, 2.3 kohm at Vcmi
-XPT2  SUMN P1EB VCMI VDD      sky130_fd_pr__pfet_01v8     w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ pair, 2.3 kohm at Vcmi
-XNT3  OUTP P1 OUTN VSS        sky130_fd_pr__nfet_01v8     w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ pair, 1.8 kohm at 0.9 V
-XPT3  OUTP P1B OUTN VDD       sky130_fd_pr__pfet_01v8     w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ pair, 1.8 kohm at 0.9 V
+* the output is shorted. They are twice CCP, so a CMFB that wakes with empty
+* capacitors is within 4 mV of its settled charge after four refreshes.
+XCCP  OUTP CMFB               sky130_fd_pr__cap_mim_m3_1  w=8.5 l=8.5   $ 150 fF CMFB sense capacitor
+XCCN  OUTN CMFB               sky130_fd_pr__cap_mim_m3_1  w=8.5 l=8.5   $ 150 fF CMFB sense capacitor
+XCSP  TOPP BOTTOMP            sky130_fd_pr__cap_mim_m3_1  w=12.1 l=12.1 $ 300 fF CMFB switched capacitor
+XCSN  TOPN BOTTOMN            sky130_fd_pr__cap_mim_m3_1  w=12.1 l=12.1 $ 300 fF CMFB switched capacitor
 
 * ------------------------------------------------------------------------------
 * Power down
@@ -126,10 +87,10 @@ XPT3  OUTP P1B OUTN VDD       sky130_fd_pr__pfet_01v8     w=8 l=0.15 nf=1 ad=2.3
 * The CMFB capacitors are shorted and the loads pulled off, so no charge is left
 * to set a wrong common mode at wake-up.
 XPU1  CMFB PDB VDD VDD        sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ minimum size, power-down clamp
-XND1  HOLDP PD CMFB VSS       sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size, power-down clamp
-XPD1  HOLDP PDB CMFB VDD      sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ minimum size, power-down clamp
-XND2  HOLDN PD CMFB VSS       sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size, power-down clamp
-XPD2  HOLDN PDB CMFB VDD      sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ minimum size, power-down clamp
+XND1  OUTP PD CMFB VSS        sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size, power-down clamp
+XPD1  OUTP PDB CMFB VDD       sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ minimum size, power-down clamp
+XND2  OUTN PD CMFB VSS        sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size, power-down clamp
+XPD2  OUTN PDB CMFB VDD       sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ minimum size, power-down clamp
 XND3  TOPP PD BOTTOMP VSS     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size, power-down clamp
 XPD3  TOPP PDB BOTTOMP VDD    sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ minimum size, power-down clamp
 XND4  TOPN PD BOTTOMN VSS     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size, power-down clamp

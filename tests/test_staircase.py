@@ -14,14 +14,20 @@ from measure import MeasureError  # noqa: E402
 VDD = 1.8
 VREF = 0.5
 PERIOD = 100e-9
+WARMUP = 8
 
 
-def record(error_at=None, error=0.0, gain=1.0, swap=False, bad_code_at=None, cycles=21,
-           lead_p2e=False):
-    """A clean staircase record: P1E falls at 60 ns, P2E at 98 ns of each cycle."""
-    inputs = [staircase.levels(VREF)[0]] * staircase.WARMUP_CYCLES + staircase.levels(VREF) + [0.0]
+def record(error_at=None, error=0.0, gain=1.0, swap=False, bad_code_at=None, cycles=25,
+           lead_p2e=False, ready_cycle=WARMUP, ota_gain=1000.0):
+    """A clean staircase record: P1E falls at 60 ns, P2E at 98 ns of each cycle.
+
+    READY rises at the start of ready_cycle, and the first point is sampled
+    in that cycle.
+    """
+    inputs = [staircase.levels(VREF)[0]] * ready_cycle + staircase.levels(VREF) + [0.0]
     columns = {name: [] for name in ["time", "v(resp)", "v(resn)", "v(inps)", "v(inns)",
-                                     "v(x1.xcore.p1e)", "v(x1.xcore.p2e)",
+                                     "v(x1.xcore.p1e)", "v(x1.xcore.p2e)", "v(ready)",
+                                     "v(x1.xcore.sump)", "v(x1.xcore.sumn)",
                                      "v(refp)", "v(refp1)", "v(refn)", "v(refn1)"]}
     for k in range(1, 9):
         columns[f"v(x1.d{k})"] = []
@@ -43,12 +49,12 @@ def record(error_at=None, error=0.0, gain=1.0, swap=False, bad_code_at=None, cyc
         vin = inputs[min(cycle, len(inputs) - 1)]
         count = sum(vin > threshold for threshold in staircase.thresholds(VREF))
         residue = gain * staircase.ideal_residue(vin, count, VREF)
-        if cycle - staircase.WARMUP_CYCLES == error_at:
+        if cycle - ready_cycle == error_at:
             residue += error
         if swap:
             residue = -residue
         code = previous_count
-        if cycle - 1 - staircase.WARMUP_CYCLES == bad_code_at:
+        if cycle - 1 - ready_cycle == bad_code_at:
             code = (code + 1) % 9
         # sample instants within the cycle, in ns: P1E high, P1E low, P2E high, P2E low
         for offset, p1e, p2e in [(1, 0, 0), (20, 1, 0), (59, 1, 0), (61, 0, 0),
@@ -58,6 +64,9 @@ def record(error_at=None, error=0.0, gain=1.0, swap=False, bad_code_at=None, cyc
             columns["v(inns)"].append(0.9 - vin / 2)
             columns["v(resp)"].append(0.9 + residue / 2)
             columns["v(resn)"].append(0.9 - residue / 2)
+            columns["v(x1.xcore.sump)"].append(1.0 + residue / ota_gain / 2)
+            columns["v(x1.xcore.sumn)"].append(1.0 - residue / ota_gain / 2)
+            columns["v(ready)"].append(VDD if cycle >= ready_cycle and offset > 0 else 0.0)
             columns["v(x1.xcore.p1e)"].append(VDD * p1e)
             columns["v(x1.xcore.p2e)"].append(VDD * p2e)
             for k in range(1, 9):
@@ -119,7 +128,28 @@ def test_early_p2e_fall_is_skipped():
 
 def test_short_record_raises():
     with pytest.raises(MeasureError):
-        staircase.evaluate(record(cycles=10), VDD, VREF)
+        staircase.evaluate(record(cycles=20), VDD, VREF)
+
+
+def test_points_start_after_ready():
+    # READY two cycles late: the points follow it, and an error planted at the
+    # first point after READY is found there
+    figures = staircase.evaluate(record(ready_cycle=10, cycles=27, error_at=0, error=1e-3), VDD, VREF)
+    assert figures["point_errors_mv"][0] == pytest.approx(1.0, abs=1e-6)
+    assert figures["code_errors"] == 0
+
+
+def test_ready_never_rising_raises():
+    columns = record()
+    columns["v(ready)"] = [0.0] * len(columns["v(ready)"])
+    with pytest.raises(MeasureError):
+        staircase.evaluate(columns, VDD, VREF)
+
+
+@pytest.mark.parametrize("ota_gain, expected_db", [(1000.0, 60.0), (100.0, 40.0)])
+def test_in_circuit_gain(ota_gain, expected_db):
+    figures = staircase.evaluate(record(ota_gain=ota_gain), VDD, VREF)
+    assert figures["ota_gain_in_circuit_db"] == pytest.approx(expected_db, abs=1e-6)
 
 
 def test_input_off_plan_raises():
