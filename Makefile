@@ -8,7 +8,7 @@ BUILD  := build
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all logic layout pictures gmid test staircase signoff clean
+.PHONY: all logic layout pictures gmid test staircase crossings signoff clean
 
 all: logic layout
 
@@ -48,8 +48,20 @@ gmid:
 test:
 	$(PYTHON) -m pytest -q tests
 
-staircase: logic
+staircase: logic layout
 	signoff sim signoff/mountfold.toml staircase --corner tt
+
+# Crossings of the ranges outside CI: slow devices hot, fast devices cold, and
+# fast devices hot at the low supply. Results are recorded in the design notes.
+crossings: logic layout
+	for bench in staircase wakeup; do \
+	    signoff sim signoff/mountfold.toml $$bench --corner slow_cold --at temp=70 \
+	        --out $(BUILD)/crossings/$$bench-ss-70; \
+	    signoff sim signoff/mountfold.toml $$bench --corner fast_hot --at temp=-20 \
+	        --out $(BUILD)/crossings/$$bench-ff-20; \
+	    signoff sim signoff/mountfold.toml $$bench --corner fast_hot --at vdd=1.7 \
+	        --out $(BUILD)/crossings/$$bench-ff-1v7; \
+	done
 
 signoff: logic
 	signoff run signoff/mountfold.toml

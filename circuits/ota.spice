@@ -26,15 +26,15 @@ XMPD  OUT PD VSS VSS          sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.2
 * The pfet loads are short so that the diodes sit high enough to leave the input
 * pair 0.2 V of drain-source voltage at 1.7 V and -20 C.
 .subckt ota_booster_p OUT INM INP VBN PDB VDD VSS
-XMT   TAIL VBN VSS VSS        sky130_fd_pr__nfet_01v8     w=9 l=1 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58           $ gm/ID 14.8, L 1, 15 uA
-XMA   LEFT INM TAIL VSS       sky130_fd_pr__nfet_01v8     w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58       $ gm/ID 11.8, L 0.5, 8.3 uA
-XMB   RIGHT INP TAIL VSS      sky130_fd_pr__nfet_01v8     w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58       $ gm/ID 12.5, L 0.5, 7.1 uA
-XMC   LEFT LEFT VDD VDD       sky130_fd_pr__pfet_01v8     w=9 l=0.25 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58        $ gm/ID 14.2, L 0.25, 8.3 uA
-XMD   RIGHT RIGHT VDD VDD     sky130_fd_pr__pfet_01v8     w=9 l=0.25 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58        $ gm/ID 14.5, L 0.25, 7.1 uA
-XME   MIRROR LEFT VDD VDD     sky130_fd_pr__pfet_01v8     w=9 l=0.25 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58        $ gm/ID 14.1, L 0.25, 8.7 uA
-XMF   OUT RIGHT VDD VDD       sky130_fd_pr__pfet_01v8     w=9 l=0.25 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58        $ gm/ID 14.0, L 0.25, 8.3 uA
-XMG   MIRROR MIRROR VSS VSS   sky130_fd_pr__nfet_01v8     w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58             $ gm/ID 12.1, L 1, 8.7 uA
-XMH   OUT MIRROR VSS VSS      sky130_fd_pr__nfet_01v8     w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58             $ gm/ID 12.1, L 1, 8.3 uA
+XMT   TAIL VBN VSS VSS        sky130_fd_pr__nfet_01v8     w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58          $ gm/ID 14.8, L 1, 30 uA
+XMA   LEFT INM TAIL VSS       sky130_fd_pr__nfet_01v8     w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ gm/ID 11.8, L 0.5, 16.6 uA
+XMB   RIGHT INP TAIL VSS      sky130_fd_pr__nfet_01v8     w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ gm/ID 12.5, L 0.5, 14.2 uA
+XMC   LEFT LEFT VDD VDD       sky130_fd_pr__pfet_01v8     w=18 l=0.25 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58        $ gm/ID 14.2, L 0.25, 16.6 uA
+XMD   RIGHT RIGHT VDD VDD     sky130_fd_pr__pfet_01v8     w=18 l=0.25 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58        $ gm/ID 14.5, L 0.25, 14.2 uA
+XME   MIRROR LEFT VDD VDD     sky130_fd_pr__pfet_01v8     w=18 l=0.25 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58        $ gm/ID 14.1, L 0.25, 17.4 uA
+XMF   OUT RIGHT VDD VDD       sky130_fd_pr__pfet_01v8     w=18 l=0.25 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58        $ gm/ID 14.0, L 0.25, 16.6 uA
+XMG   MIRROR MIRROR VSS VSS   sky130_fd_pr__nfet_01v8     w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58             $ gm/ID 12.1, L 1, 17.4 uA
+XMH   OUT MIRROR VSS VSS      sky130_fd_pr__nfet_01v8     w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58             $ gm/ID 12.1, L 1, 16.6 uA
 XMPD  OUT PDB VDD VDD         sky130_fd_pr__pfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ minimum size, power-down clamp
 .ends ota_booster_p
 
@@ -47,23 +47,23 @@ XMPD  OUT PDB VDD VDD         sky130_fd_pr__pfet_01v8     w=1 l=0.15 nf=1 ad=0.2
 + VBOOSTP PD PDB VDD VSS
 
 * ------------------------------------------------------------------------------
-* Telescopic core, 446 uA
+* Telescopic core, 600 uA
 * ------------------------------------------------------------------------------
 * XM5 and XM6 are short so that their gates, one |Vgs| below DRAINP, stay above
 * 0.25 V at 1.7 V and -20 C, where the booster's output sink still saturates.
 * mult equals m on every copied device, so each draws mismatch for its area.
-XM1   SOURCEP SUMP TAIL VSS   sky130_fd_pr__nfet_01v8     w=1.5 l=0.4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=22 mult=22  $ gm/ID 11.2, L 0.4, 223 uA
-XM2   SOURCEN SUMN TAIL VSS   sky130_fd_pr__nfet_01v8     w=1.5 l=0.4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=22 mult=22  $ gm/ID 11.2, L 0.4, 223 uA
-XM3   OUTP GATEN1 SOURCEP VSS sky130_fd_pr__nfet_01v8     w=50 l=0.5 nf=10 ad=7.975 as=7.975 pd=58.19 ps=58.19          $ gm/ID 13.4, L 0.5, 223 uA
-XM4   OUTN GATEN2 SOURCEN VSS sky130_fd_pr__nfet_01v8     w=50 l=0.5 nf=10 ad=7.975 as=7.975 pd=58.19 ps=58.19          $ gm/ID 13.4, L 0.5, 223 uA
-XM5   OUTP GATEP1 DRAINP VDD  sky130_fd_pr__pfet_01v8     w=220 l=0.2 nf=10 ad=35.09 as=35.09 pd=245.19 ps=245.19       $ gm/ID 15.2, L 0.2, 223 uA
-XM6   OUTN GATEP2 DRAINN VDD  sky130_fd_pr__pfet_01v8     w=220 l=0.2 nf=10 ad=35.09 as=35.09 pd=245.19 ps=245.19       $ gm/ID 15.2, L 0.2, 223 uA
-XM7   DRAINP CMFB VDD VDD     sky130_fd_pr__pfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=23 mult=23    $ gm/ID 9.7, L 0.5, 223 uA
-XM8   DRAINN CMFB VDD VDD     sky130_fd_pr__pfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=23 mult=23    $ gm/ID 9.7, L 0.5, 223 uA
-XM9   TAIL VBN VSS VSS        sky130_fd_pr__nfet_01v8     w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=47 mult=47   $ gm/ID 14.8, L 1, 446 uA
+XM1   SOURCEP SUMP TAIL VSS   sky130_fd_pr__nfet_01v8     w=1.5 l=0.4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=30 mult=30  $ gm/ID 11.2, L 0.4, 300 uA
+XM2   SOURCEN SUMN TAIL VSS   sky130_fd_pr__nfet_01v8     w=1.5 l=0.4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=30 mult=30  $ gm/ID 11.2, L 0.4, 300 uA
+XM3   OUTP GATEN1 SOURCEP VSS sky130_fd_pr__nfet_01v8     w=70 l=0.5 nf=14 ad=10.875 as=10.875 pd=79.35 ps=79.35    $ gm/ID 13.4, L 0.5, 300 uA
+XM4   OUTN GATEN2 SOURCEN VSS sky130_fd_pr__nfet_01v8     w=70 l=0.5 nf=14 ad=10.875 as=10.875 pd=79.35 ps=79.35    $ gm/ID 13.4, L 0.5, 300 uA
+XM5   OUTP GATEP1 DRAINP VDD  sky130_fd_pr__pfet_01v8     w=308 l=0.2 nf=14 ad=47.85 as=47.85 pd=334.35 ps=334.35 $ gm/ID 15.2, L 0.2, 300 uA
+XM6   OUTN GATEP2 DRAINN VDD  sky130_fd_pr__pfet_01v8     w=308 l=0.2 nf=14 ad=47.85 as=47.85 pd=334.35 ps=334.35 $ gm/ID 15.2, L 0.2, 300 uA
+XM7   DRAINP CMFB VDD VDD     sky130_fd_pr__pfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=31 mult=31    $ gm/ID 9.7, L 0.5, 300 uA
+XM8   DRAINN CMFB VDD VDD     sky130_fd_pr__pfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=31 mult=31    $ gm/ID 9.7, L 0.5, 300 uA
+XM9   TAIL VBN VSS VSS        sky130_fd_pr__nfet_01v8     w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=63 mult=63   $ gm/ID 14.8, L 1, 600 uA
 
 * ------------------------------------------------------------------------------
-* Gain boosters, 20 uA NMOS and 32 uA PMOS
+* Gain boosters, 20 uA NMOS and 64 uA PMOS
 * ------------------------------------------------------------------------------
 XBN1  GATEN1 SOURCEP VBOOSTN VBP PD VDD VSS   ota_booster_n
 XBN2  GATEN2 SOURCEN VBOOSTN VBP PD VDD VSS   ota_booster_n
