@@ -26,7 +26,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/%.gds: layout/%.py
+$(BUILD)/gds/%.gds: layout/%.py circuits/%.spice
 	$(PYTHON) $< $@
 
 pictures: $(LAYOUTS:%=doc/%.png)

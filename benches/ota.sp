@@ -70,7 +70,7 @@ set num_threads=1
 * Each operating point is found by a DC sweep. The gain is then an AC run
 * about it, because the summing-node difference at 90 dB is tens of nV, below
 * the DC solver's tolerances.
-dc VDIFF -0.4 0.4 0.01
+dc VDIFF -0.41 0.41 0.04
 let vout = v(OUTP) - v(OUTN)
 meas dc drive_positive find v(DIFF) when vout=0.35
 meas dc drive_negative find v(DIFF) when vout=-0.35
