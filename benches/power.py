@@ -11,7 +11,7 @@ from measure import (MeasureError, average, column, environment, read_wrdata,  #
                      run_post, sample)
 
 ACTIVE_WINDOW = (210e-9, 610e-9)
-HELD_WINDOWS = {"clock high": (800e-9, 1000e-9), "clock low": (1200e-9, 1400e-9)}
+HELD_WINDOWS = {"clock high": (2600e-9, 3000e-9), "clock low": (5000e-9, 5400e-9)}
 SOURCES = ["vdd", "vrefps", "vrefns", "vladps", "vladns"]
 LATCH_OUTPUTS = ([f"v(x1.d{k})" for k in range(1, 9)]
                  + [f"v(x1.xcore.db{k})" for k in range(1, 9)])

@@ -32,11 +32,13 @@ RLADN   ladn   ladn1   10
 * ------------------------------------------------------------------------------
 * Clock and power-down
 * ------------------------------------------------------------------------------
-* Six cycles converting, PD from 630 ns, clock held high to 1000 ns, then low.
+* Six cycles converting, PD from 630 ns, clock held high to 3 us, then low to
+* 5.4 us. The leakage of nodes left floating by PD decays over microseconds, so
+* each window is read at the end of its hold.
 VCLK    clks   0 pwl(0 0 10n 0 10.5n {vdd} 60n {vdd} 60.5n 0 110n 0 110.5n {vdd}
 + 160n {vdd} 160.5n 0 210n 0 210.5n {vdd} 260n {vdd} 260.5n 0 310n 0 310.5n {vdd}
 + 360n {vdd} 360.5n 0 410n 0 410.5n {vdd} 460n {vdd} 460.5n 0 510n 0 510.5n {vdd}
-+ 560n {vdd} 560.5n 0 610n 0 610.5n {vdd} 1000n {vdd} 1000.5n 0)
++ 560n {vdd} 560.5n 0 610n 0 610.5n {vdd} 3000n {vdd} 3000.5n 0)
 RCLK    clks   clk  50
 VPD     pds    0 pwl(0 0 0.5n {vdd} 5n {vdd} 5.5n 0 630n 0 630.5n {vdd})
 RPD     pds    pd   50
@@ -73,7 +75,7 @@ save i(vdd) i(vrefps) i(vrefns) i(vladps) i(vladns)
 + v(x1.d1) v(x1.d2) v(x1.d3) v(x1.d4) v(x1.d5) v(x1.d6) v(x1.d7) v(x1.d8)
 + v(x1.xcore.db1) v(x1.xcore.db2) v(x1.xcore.db3) v(x1.xcore.db4)
 + v(x1.xcore.db5) v(x1.xcore.db6) v(x1.xcore.db7) v(x1.xcore.db8)
-tran 0.1n 1400n 0 2n
+tran 0.1n 5400n 0 5n
 wrdata power.txt i(vdd) i(vrefps) i(vrefns) i(vladps) i(vladns)
 + v(x1.d1) v(x1.d2) v(x1.d3) v(x1.d4) v(x1.d5) v(x1.d6) v(x1.d7) v(x1.d8)
 + v(x1.xcore.db1) v(x1.xcore.db2) v(x1.xcore.db3) v(x1.xcore.db4)

@@ -19,13 +19,13 @@ def record(active_ma=1.0, high_ua=1.0, low_ua=0.5, ladder_ua=0.2, midrail_at=Non
     columns = {name: [] for name in ["time"] + [f"i({s})" for s in power.SOURCES]
                + power.LATCH_OUTPUTS}
     step = 5e-9
-    for index in range(int(1400e-9 / step) + 1):
+    for index in range(int(5400e-9 / step) + 1):
         t = index * step
         if t < 630e-9:
             # pulsed: twice the mean for half of each 100 ns cycle
             vdd_current = 2 * active_ma * 1e-3 if (t % 100e-9) < 50e-9 else 0.0
             ladder = 20e-6
-        elif t < 1100e-9:
+        elif t < 3500e-9:
             vdd_current, ladder = high_ua * 1e-6, ladder_ua * 1e-6
         else:
             vdd_current, ladder = low_ua * 1e-6, ladder_ua * 1e-6
@@ -37,7 +37,7 @@ def record(active_ma=1.0, high_ua=1.0, low_ua=0.5, ladder_ua=0.2, midrail_at=Non
         columns["i(vladns)"].append(ladder)
         for name in power.LATCH_OUTPUTS:
             level = 0.0
-            if midrail_at == name and t > 900e-9:
+            if midrail_at == name and t > 2500e-9:
                 level = 0.9
             columns[name].append(level)
     return columns
