@@ -1,9 +1,15 @@
 * thresholds testbench: sub-ADC trip points by bisection, eight comparators at once
 * ==============================================================================
-* thresholds.sp  ladder, comparators and phases, trip point search
+* thresholds.sp  phases, bias, ladder and comparators, trip point search
 * ==============================================================================
+.include circuits/phases.spice
+.include circuits/bias.spice
 .include circuits/ladder.spice
 .include circuits/comparator.spice
+
+* At the default reltol the trip points moved by up to 2 mV with the time step.
+* At 1e-4 they agree with 1e-5 and with a 0.2 ns step.
+.option klu reltol=1e-4
 
 * ------------------------------------------------------------------------------
 * Supply, references, clock and power-down
@@ -14,35 +20,21 @@ Rrefp   refp_src  refp 10
 Vrefn   refn_src  0 0.65
 Rrefn   refn_src  refn 10
 
-* Phases as the phase generator delivers them at 10 MHz: CLK rises at 50 ns and
-* every 100 ns after, P2 falls on it, P1 rises 1.5 ns later, P1 falls with CLK,
-* LATCH rises 1 ns later and P2 0.5 ns after that. The phases cell is left out
-* because with it one run takes 124 s of CPU at tt against 19 s here, over the
-* bench's 20 s budget.
-Vpd     pd_src    0 pwl(0 {vdd} 20n {vdd} 20.5n 0)
+* PD stays low, so the bias and the first auto-zero start from the operating
+* point instead of spending up to 300 ns in start-up. CLK low at time zero fixes
+* the phase generator's state, and nothing here reads INIT. CLK rises at 10 ns
+* and every 100 ns after.
+Vclk    clk_src   0 pulse(0 {vdd} 10n 0.5n 0.5n {0.5/fclk - 0.5n} {1/fclk})
+Rclk    clk_src   clk 50
+Vpd     pd_src    0 0
 Rpd     pd_src    pd 50
-Vpdb    pdb_src   0 pwl(0 0 20n 0 20.5n {vdd})
-Rpdb    pdb_src   pdb 50
-Vp1     p1_src    0 pulse(0 {vdd} 51.5n 0.1n 0.1n 48.4n 100n)
-Rp1     p1_src    p1 50
-Vp1b    p1b_src   0 pulse({vdd} 0 51.5n 0.1n 0.1n 48.4n 100n)
-Rp1b    p1b_src   p1b 50
-Vp2     p2_src    0 pwl(0 0 21.5n 0 21.6n {vdd} 49.9n {vdd} 50n 0 101.5n 0 101.6n {vdd}
-+                      149.9n {vdd} 150n 0) r=50n
-Rp2     p2_src    p2 50
-Vp2b    p2b_src   0 pwl(0 {vdd} 21.5n {vdd} 21.6n 0 49.9n 0 50n {vdd} 101.5n {vdd} 101.6n 0
-+                      149.9n 0 150n {vdd}) r=50n
-Rp2b    p2b_src   p2b 50
-Vlatch  latch_src 0 pulse(0 {vdd} 101n 0.1n 0.1n 50.4n 100n)
-Rlatch  latch_src latch 50
-Vlatchb latchb_src 0 pulse({vdd} 0 101n 0.1n 0.1n 50.4n 100n)
-Rlatchb latchb_src latchb 50
 
 * ------------------------------------------------------------------------------
-* Bias
+* Phases and bias
 * ------------------------------------------------------------------------------
-Ibias   vdd nbias 10u
-XMB     nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xphases clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb latch latchb init initb pdb
++       vdd 0 phases
+Xbias   pd pdb vcmi nbias vbn vbp vboostn vboostp vdd 0 bias
 
 * ------------------------------------------------------------------------------
 * Sub-ADC
@@ -98,18 +90,24 @@ Rinn8   inn8_src  inn8 50
 * ------------------------------------------------------------------------------
 * Estimated loads
 * ------------------------------------------------------------------------------
-* Phase nets carry the rest of the stage (bootstraps, unit switches, OTA) and
-* their wiring, less the eight comparators themselves.
-Cp1     p1     0 0.45p
-Cp1b    p1b    0 0.45p
-Cp2     p2     0 0.55p
-Cp2b    p2b    0 0.55p
-Clatch  latch  0 0.25p
-Clatchb latchb 0 0.3p
-Cpdb    pdb    0 0.2p
-Cnbias  nbias  0 40f
+* Phase nets carry the rest of the stage and the top-level wiring: the phase
+* generator's load estimate less the eight comparators (P1 11.5 fF, P1B 12 fF,
+* P2 11 fF, P2B 12 fF and LATCH 5.3 fF each, from a transient).
+Cp1     p1      0 138f
+Cp1b    p1b     0 118f
+Cp1e    p1e     0 30f
+Cp1eb   p1eb    0 35f
+Cp2     p2      0 228f
+Cp2b    p2b     0 103f
+Cp2e    p2e     0 10f
+Cp2eb   p2eb    0 10f
+Clatch  latch   0 58f
+Clatchb latchb  0 50f
+Cinit   init    0 30f
+Cinitb  initb   0 30f
+Cnbias  nbias   0 40f
 * VCM feeds the OTA's switched-capacitor CMFB.
-Cvcm    vcm    0 300f
+Cvcm    vcm     0 300f
 * D and DB each drive one unit_switches cell and the logic input.
 Cd1  d1  0 20f
 Cd2  d2  0 20f
@@ -130,23 +128,24 @@ Cdb8 db8 0 20f
 
 .control
 set num_threads=1
-save d1 d2 d3 d4 d5 d6 d7 d8 db1 db2 db3 db4 db5 db6 db7 db8
+save vdd nbias d1 d2 d3 d4 d5 d6 d7 d8 db1 db2 db3 db4 db5 db6 db7 db8
 
 * ------------------------------------------------------------------------------
 * Search window
 * ------------------------------------------------------------------------------
-* Comparator k trips at (2k - 9) x 62.5 mV. Each of the eight decisions halves
-* a 128 mV window, down to 0.5 mV.
-let ideal = (2*vector(8) - 7)*0.0625
-let low   = ideal - 0.064
-let high  = ideal + 0.064
-let probe = ideal
+* Comparator k trips at (2k - 9) x 62.5 mV. The search starts at the ideal
+* threshold and each of six decisions halves a 64 mV window, down to 1 mV.
+let ideal   = (2*vector(8) - 7)*0.0625
+let low     = ideal - 0.032
+let high    = ideal + 0.032
+let probe   = ideal
 let invalid = 0
+let center  = 0.9
 
 foreach k 1 2 3 4 5 6 7 8
   let value = probe[$k - 1]
-  let plus  = 0.9 + value/2
-  let minus = 0.9 - value/2
+  let plus  = center + value/2
+  let minus = center - value/2
   alter vinp$k dc = $&plus
   alter vinn$k dc = $&minus
 end
@@ -154,23 +153,23 @@ end
 * ------------------------------------------------------------------------------
 * Bisection
 * ------------------------------------------------------------------------------
-* Decision n is taken 1 ns after P1 falls at 100 ns + n x 100 ns and read 2 ns
-* before the next CLK rise, while P1 is low and the inputs may move.
-foreach n 0 1 2 3 4 5 6 7
-  let when = 148e-9 + $n*100e-9
+* Decision n is sampled in the P1 that ends at 60 ns + n x 100 ns, and read
+* 10 ns after CLK falls, while P1 is low and the inputs may move.
+foreach n 0 1 2 3 4 5
+  let when = 70e-9 + $n*100e-9
   stop when time = $&when
 end
-tran 1n 850n
+tran 5n 571n
 
-foreach n 0 1 2 3 4 5 6 7
+foreach n 0 1 2 3 4 5
   let last = length(time) - 1
   foreach k 1 2 3 4 5 6 7 8
     let rails = v(d$k)[last] - v(db$k)[last]
     let value = probe[$k - 1]
-    if rails > 1.2
+    if rails > 0.6*v(vdd)[last]
       let high[$k - 1] = value
     else
-      if rails < -1.2
+      if rails < -0.6*v(vdd)[last]
         let low[$k - 1] = value
       else
         let invalid = invalid + 1
@@ -178,12 +177,12 @@ foreach n 0 1 2 3 4 5 6 7
     end
     let value = (low[$k - 1] + high[$k - 1])/2
     let probe[$k - 1] = value
-    let plus  = 0.9 + value/2
-    let minus = 0.9 - value/2
+    let plus  = center + value/2
+    let minus = center - value/2
     alter vinp$k dc = $&plus
     alter vinn$k dc = $&minus
   end
-  if $n < 7
+  if $n < 5
     resume
   end
 end
@@ -191,6 +190,11 @@ end
 * ------------------------------------------------------------------------------
 * Result
 * ------------------------------------------------------------------------------
+* A trip point outside the window ends 31.5 mV from the ideal, so it fails.
+* NBIAS must not move between the first auto-zero and the last decision.
+meas tran nbias_first find v(nbias) at=5n
+meas tran nbias_last  find v(nbias) at=565n
+let drift = abs(nbias_last - nbias_first)
 let error = 1000*((low + high)/2 - ideal)
 foreach k 1 2 3 4 5 6 7 8
   let value = error[$k - 1]
@@ -198,7 +202,11 @@ foreach k 1 2 3 4 5 6 7 8
 end
 if invalid > 0
   echo "error: $&invalid decisions left D and DB without exactly one high"
-else
+end
+if drift > 2e-3
+  echo "error: NBIAS moved $&drift V during the search"
+end
+if invalid = 0 & drift <= 2e-3
   let worst = vecmax(abs(error))
   echo "threshold_error_mv = $&worst"
 end

@@ -8,28 +8,30 @@
 * ------------------------------------------------------------------------------
 * Input sampling
 * ------------------------------------------------------------------------------
-* Near 0.9 V at ss, -20 C and 1.7 V a minimum-width gate is off on both sides,
-* so the switches are wide and the PMOS wells sit on the bottom plates to drop
-* the body effect. Worst on-resistance is 12 k there (1.7 k at tt).
-XMIPN  INP    P1     BP     VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 56 k at 0.9 V, slow_cold
-XMIPP  INP    P1B    BP     BP   sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 15 k at 0.9 V, slow_cold
-XMINN  INN    P1     BN     VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ as XMIPN
-XMINP  INN    P1B    BN     BN   sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ as XMIPP
+* Near 0.9 V at ss, -20 C and 1.7 V each gate of a transmission gate is nearly
+* off, so each PMOS well sits on its bottom plate to drop the body effect. The
+* input switches are of minimum size, because their charge at P1's fall depends
+* on the input level and sets the systematic threshold error.
+XMIPN  INP    P1     BP     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size, 57 k with XMIPP at 0.9 V, slow_cold
+XMIPP  INP    P1B    BP     BP   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as XMIPN
+XMINN  INN    P1     BN     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as XMIPN
+XMINP  INN    P1B    BN     BN   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as XMIPN
 
-* The reference switches match the input switches and open on P2 itself, ahead
-* of the auto-zero switches. Their charge is then stored with the offset and
-* cancels the input switches' charge, which depends on the level alike.
-XMRPN  REFP   P2     BP     VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ as XMIPN
-XMRPP  REFP   P2B    BP     BP   sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ as XMIPP
-XMRNN  REFN   P2     BN     VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ as XMIPN
-XMRNP  REFN   P2B    BN     BN   sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ as XMIPP
+* The reference switches open on P2 just ahead of the auto-zero switches, so
+* part of their charge is stored with the offset. At about four times the input
+* switches' width that share cancels the input switches' charge at the same
+* level, at every corner.
+XMRPN  REFP   P2     BP     VSS  sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08   $ charge ratio to XMIPN, 24 k at slow_cold
+XMRPP  REFP   P2B    BP     BP   sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58      $ as XMRPN
+XMRNN  REFN   P2     BN     VSS  sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08   $ as XMRPN
+XMRNP  REFN   P2B    BN     BN   sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58      $ as XMRPN
 
 XCP    GP     BP     sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   $ 50 fF
 XCN    GN     BN     sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   $ 50 fF
-* Hold capacitors on the bottom plates divide the switches' charge. Settling
-* stays at 2.5 ns (12 k with 210 fF) at slow_cold.
-XCHP   BP     VSS    sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5   $ 150 fF
-XCHN   BN     VSS    sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5   $ 150 fF
+* Hold capacitors on the bottom plates divide the switches' charge. The input
+* presents 56 fF while tracking, and settles in 3.2 ns at slow_cold.
+XCHP   BP     VSS    sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7   $ 30 fF, divides the switch charge
+XCHN   BN     VSS    sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7   $ 30 fF, divides the switch charge
 
 * ------------------------------------------------------------------------------
 * Preamplifier
