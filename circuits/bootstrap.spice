@@ -15,7 +15,7 @@ Xboost   top  bottom  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1 pF boost ca
 * Recharge while P1 is low
 * ------------------------------------------------------------------------------
 XMcharge VDD     GATE    top    top    sky130_fd_pr__pfet_01v8 w=2       l=0.15    ad=0.58   as=0.58   pd=4.58   ps=4.58  $ top back to VDD well within P2
-XMbottom bottom  hold    VSS    VSS    sky130_fd_pr__nfet_01v8 w=8       l=0.15    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ carries GATE's charging current, 60 mV dip
+XMbottom bottom  hold    VSS    VSS    sky130_fd_pr__nfet_01v8 w=12      l=0.15    ad=3.48   as=3.48   pd=24.58  ps=24.58  $ carries GATE's charging current, 41 mV dip at fast_hot
 
 * hold is P1 inverted with a slow fall, so bottom stays at VSS while XMpass
 * first charges GATE. Without it GATE's load drags the floating capacitor and
@@ -31,7 +31,7 @@ XMholdn  hold    P1      VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.42    l=4    
 XMpass   GATE    control top    top    sky130_fd_pr__pfet_01v8 w=4       l=0.15    ad=1.16   as=1.16   pd=8.58   ps=8.58  $ GATE up in about 0.5 ns
 XMinput  IN      GATE    bottom bottom sky130_fd_pr__nfet_01v8 w=2       l=0.15    ad=0.58   as=0.58   pd=4.58   ps=4.58  $ lifts bottom to IN
 XMstart  control P1      bottom bottom sky130_fd_pr__nfet_01v8 w=0.42    l=0.5     ad=0.122  as=0.122  pd=1.42   ps=1.42  $ weak, paces GATE's rise
-XMhigh   control P1      VDD    VDD    sky130_fd_pr__pfet_01v8 w=0.42    l=0.15    ad=0.122  as=0.122  pd=1.42   ps=1.42  $ small, least kick on control
+XMhigh   control P1      VDD    VDD    sky130_fd_pr__pfet_01v8 w=1       l=0.15    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ holds control within 40 mV of VDD as P1 rises
 
 * ------------------------------------------------------------------------------
 * Discharge while P1 is low
