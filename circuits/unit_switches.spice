@@ -17,28 +17,28 @@ XMinn   INN  GATEN BOTN  VSS   sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0
 * up is low for P2 AND D and down is low for P2 AND DB. Each rail has its own
 * NAND, so the two switches of a plate can conduct together only if D and DB
 * are both high, which the comparator never drives.
-XMnd1   up   D     up_stack   VSS   sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ stack pulls a 16 um gate down in 0.1 ns
-XMnd2   up_stack  P2    VSS   VSS   sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ stack pulls a 16 um gate down in 0.1 ns
+XMnd1   up   D     up_stack   VSS   sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ stack pulls a 32 um gate down
+XMnd2   up_stack  P2    VSS   VSS   sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ stack pulls a 32 um gate down
 XMpd1   up   D     VDD   VDD   sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ turn-off is not timed
 XMpd2   up   P2    VDD   VDD   sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ turn-off is not timed
-XMnb1   down   DB    down_stack   VSS   sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ stack pulls a 16 um gate down in 0.1 ns
-XMnb2   down_stack  P2    VSS   VSS   sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ stack pulls a 16 um gate down in 0.1 ns
+XMnb1   down   DB    down_stack   VSS   sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ stack pulls a 32 um gate down
+XMnb2   down_stack  P2    VSS   VSS   sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ stack pulls a 32 um gate down
 XMpb1   down   DB    VDD   VDD   sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ turn-off is not timed
 XMpb2   down   P2    VDD   VDD   sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ turn-off is not timed
 
-XMiu    up_b  up    VSS   VSS   sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58  ps=3.58  $ drives one 6 um switch gate
-XMiup   up_b  up    VDD   VDD   sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58  $ drives one 6 um switch gate
-XMid    down_b  down    VSS   VSS   sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58  ps=3.58  $ drives one 6 um switch gate
-XMidp   down_b  down    VDD   VDD   sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58  $ drives one 6 um switch gate
+XMiu    up_b  up    VSS   VSS   sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58  ps=3.58  $ drives one 9 um switch gate
+XMiup   up_b  up    VDD   VDD   sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58  $ drives one 9 um switch gate
+XMid    down_b  down    VSS   VSS   sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58  ps=3.58  $ drives one 9 um switch gate
+XMidp   down_b  down    VDD   VDD   sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58  $ drives one 9 um switch gate
 
 * ------------------------------------------------------------------------------
 * Reference switches
 * ------------------------------------------------------------------------------
 * The PMOS n-well sits on VREFP rather than VDD to remove 0.65 V of body
 * bias, since its gate drive is only 1.15 V.
-XMrpp   BOTP up    VREFP VREFP sky130_fd_pr__pfet_01v8 w=16  l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ to 1.15 V, 0.65 ns to 0.1% at tt
-XMrpn   BOTP down_b   VREFN VSS   sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ to 0.65 V, 0.5 ns to 0.1% at tt
-XMrnn   BOTN up_b   VREFN VSS   sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ to 0.65 V, 0.5 ns to 0.1% at tt
-XMrnp   BOTN down    VREFP VREFP sky130_fd_pr__pfet_01v8 w=16  l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ to 1.15 V, 0.65 ns to 0.1% at tt
+XMrpp   BOTP up    VREFP VREFP sky130_fd_pr__pfet_01v8 w=32  l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ to 1.15 V, 0.89 ns to 0.1% at slow_cold
+XMrpn   BOTP down_b   VREFN VSS   sky130_fd_pr__nfet_01v8 w=9   l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ to 0.65 V, 0.84 ns to 0.1% at slow_cold
+XMrnn   BOTN up_b   VREFN VSS   sky130_fd_pr__nfet_01v8 w=9   l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ to 0.65 V, 0.84 ns to 0.1% at slow_cold
+XMrnp   BOTN down    VREFP VREFP sky130_fd_pr__pfet_01v8 w=32  l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ to 1.15 V, 0.89 ns to 0.1% at slow_cold
 
 .ends unit_switches
