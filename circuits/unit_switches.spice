@@ -27,9 +27,9 @@ XMpb1   down   DB    VDD   VDD   sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as
 XMpb2   down   P2    VDD   VDD   sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ turn-off is not timed
 
 XMiu    up_b  up    VSS   VSS   sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58  ps=3.58  $ drives one 9 um switch gate
-XMiup   up_b  up    VDD   VDD   sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58  $ drives one 9 um switch gate
+XMiup   up_b  up    VDD   VDD   sky130_fd_pr__pfet_01v8 w=5   l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ drives one 9 um switch gate, L 0.25 for PD leakage
 XMid    down_b  down    VSS   VSS   sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58  ps=3.58  $ drives one 9 um switch gate
-XMidp   down_b  down    VDD   VDD   sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58  $ drives one 9 um switch gate
+XMidp   down_b  down    VDD   VDD   sky130_fd_pr__pfet_01v8 w=5   l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ drives one 9 um switch gate, L 0.25 for PD leakage
 
 * ------------------------------------------------------------------------------
 * Reference switches
