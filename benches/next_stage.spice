@@ -44,14 +44,16 @@ CNBIAS NBIAS VSS 0.4p
 * ------------------------------------------------------------------------------
 * Comparator input networks, eight per side lumped
 * ------------------------------------------------------------------------------
-XCMPPN INP P1  CBP VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XCMPPP INP P1B CBP CBP sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XCMPNN INN P1  CBN VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XCMPNP INN P1B CBN CBN sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XCHOLDP CBP VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
-XCHOLDN CBN VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCMPPN INP P1  CBP VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XCMPPP INP P1B CBP CBP sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XCMPNN INN P1  CBN VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XCMPNP INN P1B CBN CBN sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XCHOLDP CBP VSS sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+XCHOLDN CBN VSS sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 XCINP   VCMI CBP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCINN   VCMI CBN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+CWCBP   CBP  VSS 72f
+CWCBN   CBN  VSS 72f
 
 * ------------------------------------------------------------------------------
 * Ideal decisions, latched at the sampling instant
