@@ -90,9 +90,8 @@ Rinn8   inn8_src  inn8 50
 * ------------------------------------------------------------------------------
 * Estimated loads
 * ------------------------------------------------------------------------------
-* Phase nets carry the rest of the stage and the top-level wiring: the phase
-* generator's load estimate less the eight comparators (P1 11.5 fF, P1B 12 fF,
-* P2 11 fF, P2B 12 fF and LATCH 5.3 fF each, from a transient).
+* Phase nets carry the bootstraps, unit switches, OTA and top-level wiring: the
+* phase generator's load estimate less the gate charge of the comparators.
 Cp1     p1      0 138f
 Cp1b    p1b     0 118f
 Cp1e    p1e     0 30f
