@@ -19,9 +19,11 @@ XMbottom bottom  hold    VSS    VSS    sky130_fd_pr__nfet_01v8 w=12      l=0.15 
 
 * hold is P1 inverted with a slow fall, so bottom stays at VSS while XMpass
 * first charges GATE. Without it GATE's load drags the floating capacitor and
-* bottom about 0.7 V below VSS.
+* bottom about 0.7 V below VSS. The fall is no slower than that, because until
+* hold falls XMinput and XMbottom conduct together from IN to VSS, and on a
+* residue input that pulls the driving OTA's outputs down.
 XMholdp  hold    P1      VDD    VDD    sky130_fd_pr__pfet_01v8 w=0.42    l=0.5     ad=0.122  as=0.122  pd=1.42   ps=1.42  $ slow rise, bottom falls with GATE
-XMholdn  hold    P1      VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.42    l=4       ad=0.122  as=0.122  pd=1.42   ps=1.42  $ slow fall, bottom released late
+XMholdn  hold    P1      VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.42    l=1       ad=0.122  as=0.122  pd=1.42   ps=1.42  $ slow fall, 1.948 V stress at fast_hot
 
 * ------------------------------------------------------------------------------
 * Boost while P1 is high

@@ -95,6 +95,48 @@ Figures are schematic, from the run named beside them.
        0.45 ns after the edge that ends the amplification phase.
      - The residue of edge n is read at the P2E fall within half a period
        after it.
+   * - The first bootstrapped-switch stage lost its summing nodes to 0.5 V
+       and its residue to zero at every corner (165 mV error at tt,
+       `signoff sim` staircase).
+     - With INIT no longer holding CMFB, the switched capacitors alone had
+       to pull the loads' 3.2 pF of gate down from VDD after PD, some 25
+       cycles of charge sharing, so the outputs sat at a rail.
+     - INIT holds CMFB on VBP for four clocks through one NMOS, which has
+       drive at VBP's 0.46 to 0.6 V. The loads were also shortened to
+       L 0.5, which cut the CMFB node to 1 pF.
+   * - Vcmi stepped 25 mV when an eightfold replica stack, switched on
+       during INIT for a fast start, let go.
+     - The replica's current came through a second mirror, 2.5% off the
+       bias cell's, and Vcmi's node conductance is only about 10 uS.
+     - The replica was dropped. The Vcmi stack itself runs eight copies at
+       80 uA, so its conductance is eight times higher.
+   * - bias_start_up read 404 ns at slow_cold once the Vcmi and tail mirrors
+       were widened.
+     - Their gates hung on PB, whose 10 uA could not slew 1.4 pF.
+     - The wide mirrors hang on their own diode PC, fed 40 uA from NB
+       (259 ns at slow_cold).
+   * - The loop bench's operating points failed at slow_cold and fell back
+       to transient ones, which gave a CMFB unity gain of 5 MHz against 43 MHz
+       at tt.
+     - KLU's pivoting on a matrix with 1 F couplings and 1e15 ohm forcing
+       resistors.
+     - The deck uses the sparse solver and 1e12 ohm forcing resistors, with
+       node sets, and resets the circuit before the P1 runs.
+   * - The ladder midpoint dipped 30 mV through every P2.
+     - The next-stage load held its outputs on this stage's VCM, so its
+       Cf charge flowed into the ladder.
+     - The load's outputs sit on a bench source of their own.
+   * - power_down_current read 2.53 uA at fast_hot.
+     - The read window began 170 ns after PD, while floating nodes were
+       still leaking down, and the unit switches' minimum-length inverter
+       pull-ups leaked 0.13 uA each.
+     - Windows at the end of 2.4 us holds, and the pull-ups at L 0.25
+       (1.70 uA, and 0.50 uA by operating point).
+   * - The OTA layout script refused a netlist with the NMOS boosters at
+       twice their width (its own short check between VBN and CMFB risers).
+     - The riser columns do not move with the booster's width.
+     - The NMOS boosters stay at 20 uA. Their unity gain is twice the
+       loop's, and their phase margin is 65 degrees.
 
 2 Simulation time
 =================

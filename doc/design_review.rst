@@ -144,3 +144,163 @@ list.
        recovery time.
      - startup with PD high during the ramp now; logic reset test later
      - now and later
+
+3 Review of the first landing
+=============================
+
+The landed netlists, benches and notes were read again as a designer would,
+with the waveforms of the first CI run at three corners. The table lists each
+finding with its failing case, its fix and the run or test that now covers
+it. Figures are schematic unless marked extracted, from `signoff sim` runs of
+the commit that made the fix, at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 32 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R15
+     - serious
+     - At ss, -20 C and 1.7 V a transmission gate passing 0.6 to 1.0 V is
+       nearly off (20 kohm at 1.0 V for the top-plate pair), so the MDAC was
+       never reset and the residue error was 302 mV at slow_cold.
+     - Every switch that passes a mid-rail level is a single NMOS whose gate
+       a bootstrap cell lifts to its own level plus VDD (top plates to Vcmi,
+       output short, CMFB switched capacitors at the outputs, VCM and VBP).
+       The switches moved out of the drawn OTA into the schematic cell
+       ota_switches. The convergence failure of the withdrawn first attempt
+       did not recur.
+     - staircase and wakeup at slow_cold (residue error 1.35 mV, wake-up in
+       5 clocks)
+   * - R16
+     - serious
+     - Vcmi's 2 pF, charged from 10 uA through a stack of about 10 uS,
+       drifted for 700 ns after PD at slow_cold, and bias_start_up looked
+       only at currents.
+     - The Vcmi stack runs eight copies at 80 uA, so Vcmi settles within
+       150 ns. The tail and load biases run at 40 and 80 uA and hang on their
+       own diode, so their gates slew within 50 ns. INIT holds CMFB on VBP
+       for four clocks. startup counts Vcmi, VBOOSTN and VBOOSTP to 5 mV with
+       the eight comparators' tails on NBIAS.
+     - startup at every corner (259 ns at slow_cold); wakeup
+   * - R17
+     - serious
+     - The next-stage load had NMOS-only top-plate switches that stayed off,
+       ideal phases at tt timing and fixed decisions.
+     - The load is built from the stage's cells with bootstrapped top-plate
+       switches on its own bias cell's Vcmi, runs on the stage's own phases
+       swapped, and switches each unit to the reference that the next
+       stage's thresholds choose for the residue, latched at its sampling
+       instant. Its comparator decisions are the only ideal part and are
+       stated as such in the file.
+     - staircase, wakeup, supply, power
+   * - R18
+     - serious
+     - The staircase read its first points before READY, and the supply
+       bench started at edge 7.
+     - The staircase and supply benches take their first sampling instant
+       after READY rises.
+     - staircase and supply, and their tests with READY late
+   * - R19
+     - serious
+     - The comparators' 150 fF hold capacitors made the next stage's input
+       about 2.2 pF a side, against the 1.48 pF in the loop bench.
+     - The loop bench carries the real next-stage network and prints the
+       loop's unity-gain frequency. The hold capacitors are reconsidered in
+       the comparator.
+     - loop at every corner (loop_unity_mhz)
+   * - R20
+     - serious
+     - Every tt residue was 0.46% short of 4(Vin - Vdac).
+     - Found to be incomplete settling, not static gain: the OTA measures
+       89 to 97 dB in ota.sp, while in the stage the residue was still
+       rising at the P2E fall. Two causes were found. The loop's unity-gain
+       frequency with the real load was 17 MHz at slow_cold, and the next
+       stage's input bootstraps, whose bottom plates are held at VSS while
+       their gates rise, pulled the outputs' common mode 0.28 V down at the
+       start of every P2. The OTA now runs at 600 uA with its PMOS boosters
+       at twice their current, and the staircase prints the in-circuit gain.
+     - staircase (ota_gain_in_circuit_db), loop
+   * - R21
+     - minor
+     - The wake-up, supply and power inputs gave the same residue on both
+       levels.
+     - The wake-up and power inputs alternate between +0.2 and -0.2 V, so the
+       residue changes sign every cycle. The supply input alternates between
+       two levels with the same +0.21 V residue on codes 4 and 6, because a
+       residue that changes sign moves ripple-proportional error to 3 MHz
+       (see S1).
+     - wakeup, power, supply
+   * - R22
+     - minor
+     - The thresholds bench used ideal phases and an ideal 10 uA.
+     - The bench uses the phases and bias cells.
+     - thresholds, 30 seeds at every corner
+   * - R23
+     - minor
+     - Copies made with m share one mismatch draw.
+     - Every copied device carries mult equal to m, which the kit's mismatch
+       term divides by, so each draws for its whole area.
+     - supply_rejection_mismatch
+   * - R24
+     - minor
+     - The CM loop was checked in P2 only.
+     - loop.sp measures the CM loop in P1 as well, with the outputs shorted
+       and the switched capacitors on, and reports the worse margin.
+     - loop
+   * - R25
+     - minor
+     - ota.sp read gain from nV steps of a DC sweep, and loop.sp reused meas
+       names.
+     - ota.sp finds each operating point by a DC sweep and reads the gain
+       from an AC run about it. loop.sp gives every meas its own name, so a
+       failed one voids the run, and uses the sparse solver, with which
+       every operating point converges.
+     - ota, loop
+   * - R26
+     - minor
+     - The gm/ID tables swept one width.
+     - The tables sweep the widths and lengths in use.
+     - make gmid
+   * - R27
+     - minor
+     - Bootstrap stress 1.961 V at fast_hot, unit-switch settling 1.14 ns at
+       slow_cold, PMOS booster unity gain 2.4 times the loop bandwidth.
+     - The PMOS booster runs at twice its current, 113 MHz against a loop
+       of 23 MHz at slow_cold. Bootstrap and unit switches are revisited in
+       their own cells.
+     - bootstrap, switches, loop
+
+4 Second review of the plan
+===========================
+
+Two more cases were found by reading the plan. Each was checked against the
+design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - Ripple error in proportion to a residue that alternates in sign
+       appears at 3 MHz, so a 2 MHz DFT over ten samples reads nothing, and a
+       zero input hides it too.
+     - The supply bench holds the residue at +0.21 V on two codes and takes
+       the 2 MHz bin of the residue error against 4(Vin - Vdac). Its test
+       checks that a static and an alternating error leave the bin alone.
+     - supply, test_supply
+   * - S2
+     - Power-down current through the ladder pins could be left out, and an
+       INIT switch could tie VCM to the CMFB bias in PD.
+     - The power bench already summed the magnitude of every pin's current,
+       the ladder's too. INIT now only ties CMFB to VBP, and PD holds both at
+       VDD, so no reference pin is involved.
+     - power at fast_hot
