@@ -137,6 +137,36 @@ Figures are schematic, from the run named beside them.
      - The riser columns do not move with the booster's width.
      - The NMOS boosters stay at 20 uA. Their unity gain is twice the
        loop's, and their phase margin is 65 degrees.
+   * - With the real phases the thresholds showed 6.5 mV of systematic
+       error at tt and 9.5 mV at fast_hot, the outer thresholds pulled
+       toward zero.
+     - The input switches' charge at P1's fall depends on the input level,
+       and the auto-zero switch opened only 0.1 ns after the reference
+       switches, so little of their cancelling charge was stored.
+     - Minimum input switches, reference switches of 1.75 and 3.5 um, hold
+       capacitors of 30 fF: within 1 mV nominal at every corner.
+   * - A thresholds bench read 0.5 mV while the bias was still starting.
+     - PD was released at the start, and NBIAS was 0.27 V at 150 ns at
+       slow_cold when the search began.
+     - PD held low from the start, and the bench fails if NBIAS moves more
+       than 2 mV during the search.
+   * - Trip points moved by up to 2 mV with the time step.
+     - The default reltol.
+     - reltol 1e-4 in the thresholds deck, where they agree with 1e-5.
+   * - The capacitor array's first floorplan missed the 0.03% unit match
+       (0.032%) and loaded each summing node with 120 fF.
+     - Bottom-plate tracks and top-plate necks shared channels, and a met4
+       ground mesh surrounded every top plate.
+     - Alternate rows turned by 180 degrees so that each channel holds one
+       kind of wiring, ground strips only between columns: 0.0047% and
+       45 fF.
+   * - The drawn OTA failed DRC on implant spacing, li at dummy ties,
+       off-grid tracks, LU.3 in the wide PMOS core and tap-ring corners, and
+       LVS on the estimated wiring capacitors.
+     - Each was a drawing rule of the script.
+     - Island gaps of 400 nm, ties from mid-stripe, tracks snapped to 5 nm,
+       n-tap bars between load rows, ring contacts kept from corners, and
+       the estimated wiring deleted from the drawn cell's schematic.
 
 2 Simulation time
 =================
@@ -198,20 +228,17 @@ CI's wall time on 8 cores was 69 minutes for one whole run of .ci/run on a clean
 clone (66 minutes of them in the spec check), against the 30 minutes aimed
 at. That run ended SIGNOFF OPEN with function_typical met.
 
-3 Open corners
-==============
+3 Corners
+=========
 
-The stage converts at tt and fast_hot but not at slow_cold (ss, -20 C,
-1.7 V), where the staircase residue error is 302 mV (`signoff run` of the
-first whole-stage CI run, schematic). Probing an 8-cycle slow_cold run showed
-two causes. The top-plate switches (P1E, to VCMI near 1 V) and the output
-short (P1, near 0.9 V) are transmission gates of w=4 and w=8 whose NMOS has
-little gate drive and whose PMOS carries a body effect there, so neither
-summing node nor output is reset within P1 and each residue carries part of
-the last. VCMI also drifts from 0.79 to 0.99 V over the first 700 ns,
-because its 2 pF is charged from about 10 uA.
-
-The table records each attempt on the slow_cold rows.
+The first landing converted at tt and fast_hot but not at slow_cold (ss,
+-20 C, 1.7 V), where the staircase residue error was 302 mV (first
+whole-stage CI run, schematic). Its mid-rail switches were transmission gates
+that are nearly off there, and Vcmi drifted for 700 ns after PD. The table
+records each attempt on the slow_cold rows. Each figure is the staircase's
+residue_error_mv from `signoff sim signoff/mountfold.toml staircase --corner
+slow_cold` at the state named, extracted where the drawn cells' layout keys
+were set.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +250,27 @@ The table records each attempt on the slow_cold rows.
    * - 1
      - Top-plate pairs to NMOS w=8 and PMOS w=24 with the PMOS wells on
        VCMI, output short to NMOS w=12 and PMOS w=24.
-     - In the 8-cycle slow_cold run the errors at the first two coded
+     - In an 8-cycle slow_cold run the errors at the first two coded
        points fell from -69 and -298 mV to +2.2 and -5.1 mV. The whole-stage
        staircase at tt then stopped at its first time point with "too many
        iterations without convergence", so the change was withdrawn.
+   * - 2
+     - Every mid-rail switch a single NMOS whose gate a bootstrap cell lifts
+       to its level plus VDD, in the new cell ota_switches. Vcmi stack at
+       eight copies, tail and load biases at 40 and 80 uA on their own
+       diode, INIT holding CMFB on VBP (commit 894036a, schematic).
+     - 2.46 mV at slow_cold, code errors 0. The residue was 1.1% short and
+       still rising at the P2E fall: the loop's unity-gain frequency with
+       the real load was 17 MHz.
+   * - 3
+     - OTA at 600 uA, loads at L 0.5, PMOS boosters at twice their current
+       (commit 4bf081b, array extracted, OTA schematic).
+     - 1.35 mV at slow_cold, 1.30 mV at tt, 0.15 mV at fast_hot; wake-up in
+       5 clocks at slow_cold with READY 3 clocks later.
+   * - 4
+     - Comparator hold capacitors cut to 30 fF, so the loop reaches
+       36.8 MHz at slow_cold; bootstrap hold four times shorter (commit
+       0404b88, OTA and array extracted).
+     - 1.74 mV at slow_cold extracted, against 1.10 mV with every cell
+       schematic. The drawn OTA's output wiring slows the settling tail;
+       see the next attempt.

@@ -209,21 +209,28 @@ the commit that made the fix, at the corner named.
      - serious
      - The comparators' 150 fF hold capacitors made the next stage's input
        about 2.2 pF a side, against the 1.48 pF in the loop bench.
-     - The loop bench carries the real next-stage network and prints the
-       loop's unity-gain frequency. The hold capacitors are reconsidered in
-       the comparator.
-     - loop at every corner (loop_unity_mhz)
+     - The hold capacitors are cut to 30 fF with minimum-size input
+       switches and wider reference switches, which open on P2 ahead of the
+       auto-zero switches and cancel the input switches' charge. A
+       comparator's input falls from 201 to 56 fF a side (transient charge,
+       tt). The loop bench carries the real next-stage network and prints
+       the loop's unity-gain frequency, 36.8 MHz at slow_cold with the drawn
+       OTA extracted.
+     - loop at every corner (loop_unity_mhz); thresholds
    * - R20
      - serious
      - Every tt residue was 0.46% short of 4(Vin - Vdac).
-     - Found to be incomplete settling, not static gain: the OTA measures
-       89 to 97 dB in ota.sp, while in the stage the residue was still
-       rising at the P2E fall. Two causes were found. The loop's unity-gain
-       frequency with the real load was 17 MHz at slow_cold, and the next
-       stage's input bootstraps, whose bottom plates are held at VSS while
-       their gates rise, pulled the outputs' common mode 0.28 V down at the
-       start of every P2. The OTA now runs at 600 uA with its PMOS boosters
-       at twice their current, and the staircase prints the in-circuit gain.
+     - Found to be incomplete settling, not static gain. The OTA measures 89
+       to 93 dB in ota.sp (extracted), while in the stage the residue was
+       still rising at the P2E fall. Three causes were found and fixed: the
+       loop's unity-gain frequency with the real load was 17 MHz at
+       slow_cold (now 36.8 MHz, R19, with the OTA at 600 uA); the PMOS
+       boosters were the slower (now at twice their current); and the next
+       stage's input bootstraps held their bottom plates at VSS while their
+       gates rose, so each turn-on pulled this stage's outputs' common mode
+       0.28 V down at the start of P2 (the hold now falls four times
+       sooner). The staircase prints the in-circuit gain,
+       output over summing-node difference at the end of P2.
      - staircase (ota_gain_in_circuit_db), loop
    * - R21
      - minor
@@ -237,8 +244,13 @@ the commit that made the fix, at the corner named.
      - wakeup, power, supply
    * - R22
      - minor
-     - The thresholds bench used ideal phases and an ideal 10 uA.
-     - The bench uses the phases and bias cells.
+     - The thresholds bench used ideal phases and an ideal 10 uA. With the
+       real phases the old comparator showed 6.5 mV of systematic error at
+       tt and 9.5 mV at fast_hot.
+     - The bench runs on the phases and bias cells, and the comparator was
+       resized (R19). Over 30 seeds the worst errors are 8.5, 10.5 and
+       9.5 mV at tt, slow_cold and fast_hot, sigma 2.6 to 3.1 mV, systematic
+       at most 1.0 mV (`signoff sim` thresholds, 30 samples a corner).
      - thresholds, 30 seeds at every corner
    * - R23
      - minor
@@ -264,15 +276,23 @@ the commit that made the fix, at the corner named.
    * - R26
      - minor
      - The gm/ID tables swept one width.
-     - The tables sweep the widths and lengths in use.
-     - make gmid
+     - tables/gmid.py reads every finger width and length of the OTA, bias
+       and comparator from their netlists and sweeps each at tt, ss and ff,
+       42 sizes a corner.
+     - make gmid, test_gmid
    * - R27
      - minor
      - Bootstrap stress 1.961 V at fast_hot, unit-switch settling 1.14 ns at
        slow_cold, PMOS booster unity gain 2.4 times the loop bandwidth.
-     - The PMOS booster runs at twice its current, 113 MHz against a loop
-       of 23 MHz at slow_cold. Bootstrap and unit switches are revisited in
-       their own cells.
+     - Bootstrap: wider bottom-plate switch and control pull-up, stress
+       1.948 V at fast_hot with the shorter hold of R20. Unit switches:
+       reference switches of 32 and 9 um, 0.91 ns at slow_cold. The PMOS
+       boosters run at twice their current. Both boosters' return ratios
+       cross unity at about twice the loop's unity-gain frequency (75 and
+       71 MHz against 36.8 MHz at slow_cold), short of the 3 times aimed at,
+       with 65 degrees of margin. Doubling the NMOS boosters' current left
+       the slow_cold staircase unchanged (1.105 against 1.097 mV,
+       schematic), so the ratio is not what limits settling.
      - bootstrap, switches, loop
 
 4 Second review of the plan

@@ -13,7 +13,8 @@ Section 3.1.
 ```
  INP,INN --50R--> bootstrap --> unit_switches --> capacitor_array --> ota --> RESP,RESN --> next stage
                       |               ^    ^             (8 units + Cf     ^   ^
-                      |        D, DB  |    VREFP,VREFN    per side)        |   VCM (ladder midpoint)
+                      |        D, DB  |    VREFP,VREFN    per side)    ota_switches (bootstrapped)
+                      |               |                                    |   VCM (ladder midpoint)
                       +--> comparator x8 <-- ladder <-- VREFP_LADDER,       Vcmi, biases <-- bias <-- PD
                                  |                      VREFN_LADDER
                                  +--> logic (SystemVerilog) --> CODE[3:0], READY
@@ -86,14 +87,27 @@ The tests of the measurement code and the design tables:
 
     make test
 
+The drawn OTA and capacitor array are written by gdstk scripts, and
+`make pictures` draws doc/ota.png and doc/capacitor_array.png from them:
+
+    make layout
+
+The crossings of the ranges outside CI (slow devices at 70 C, fast devices
+at -20 C and at 1.7 V) run the staircase and wake-up benches:
+
+    make crossings
+
 ## 4 Requirements
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, GNU make,
-Python 3 with pytest, the SKY130 kit under `$PDK_ROOT`, and the sign-off
+Python 3 with pytest and gdstk, KLayout, Magic and netgen for the drawn
+cells' checks, the SKY130 kit under `$PDK_ROOT`, and the sign-off
 command `signoff`, which judges every figure against the specification's
 limits. `signoff run signoff/mountfold.toml` ends in one verdict line, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the list in signoff/pending, which CI prints.
+failed is on the list in signoff/pending, which CI prints. The drawn cells
+have their own configurations, signoff/ota.toml and
+signoff/capacitor_array.toml, for DRC, LVS and their extracted rows.
 
 PD must be held high while VDD ramps. READY then rises on the 8th CLK rising
 edge after PD falls, or on the 9th when PD falls within a flip-flop's
@@ -106,9 +120,10 @@ The table gives each folder's contents.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level mountfold.spice |
+| layout/ | the gdstk scripts of the drawn OTA and capacitor array, and the picture script |
 | logic/ | the encoder and wake-up counter in SystemVerilog |
 | benches/ | ngspice decks and their measurement scripts |
 | tables/ | the gm/ID sweep (`make gmid`) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, with tests/cases/ for inputs written here |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest tests, with tests/cases/ for inputs written here and tests/faults/ for the planted faults |
 | doc/ | the design review and the design notes |
