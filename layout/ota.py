@@ -47,6 +47,7 @@ CAP_INSET  = 360     # capm edge to its via3 array
 CAP_CLEAR  = 1400    # MIM bottom plate to other met3
 TAB        = 1200    # MIM bottom plate run on for its connection
 BUS_PITCH  = 900     # met4 buses side by side
+BANDED     = 5000    # from this finger width each stripe's met1 covers only its own net's band
 
 
 def grid(value, step=5):
@@ -191,6 +192,7 @@ class Island:
     x: int = 0
     y: int = 0
     tracks: dict = field(default_factory=dict)    # net: (bottom, top), island coordinates
+    bands: dict = field(default_factory=dict)     # net: (bottom, top) of its stripes' met1
     reach: tuple = (0, 0)                         # tracks run this far past the diffusion
     order: list = None                            # track nets from the top, and the top bar's net first
 
@@ -216,6 +218,9 @@ class Island:
         for index, net in enumerate(nets):
             middle = grid(self.width - step * index - step / 2)
             self.tracks[net] = (middle - height // 2, middle + height // 2)
+            self.bands[net] = (0, self.width)
+            if self.width >= BANDED:
+                self.bands[net] = (self.width - step * (index + 1), self.width - step * index)
 
     # outline in island coordinates, implant and gate pads included
     @property
@@ -251,8 +256,17 @@ class Island:
             middle = self.stripe_x(index)
             left, bottom, right, top = drawing.cuts(LICON, middle - 85, middle + 85, y + 60, y + w - 60, CUT, LICON_P)
             drawing.box(LI, middle - 85, bottom - 80, middle + 85, top + 80)
-            mb, mt = drawing.cuts(MCON, middle - 85, middle + 85, bottom - 80, top + 80, CUT, MCON_P)[1::2]
-            drawing.box(MET1, middle - 145, min(y, mb - 60), middle + 145, max(y + w, mt + 60))
+
+            # Met1 stays on its own net's band of a wide island, so neighbouring
+            # stripes of the other net do not face it over the full finger width.
+            low, high = self.bands[net]
+            low, high = max(bottom - 80, y + low), min(top + 80, y + high)
+            mb, mt = drawing.cuts(MCON, middle - 85, middle + 85, low, high, CUT, MCON_P)[1::2]
+            track_low, track_high = self.tracks[net]
+            if self.width >= BANDED:
+                drawing.box(MET1, middle - 145, min(mb - 60, y + track_low), middle + 145, max(mt + 60, y + track_high))
+            else:
+                drawing.box(MET1, middle - 145, min(y, mb - 60), middle + 145, max(y + w, mt + 60))
             low, high = self.tracks[net]
             drawing.cuts(VIA1, middle - 75, middle + 75, y + low + 55, y + high - 55, 150, 320)
 
