@@ -602,8 +602,8 @@ def booster_p(d, name, flip, width):
     part = lambda device: d[f"{name}.{device}"]
     lower = Block("n", "VSS", [[island([part("XMT")], flip)], [island([part("XMA"), part("XMB")], flip)],
                                [island([part("XMG"), part("XMH")], flip)]], width)
-    upper = Block("p", "VDD", rows_of([[island([part("XME"), part("XMC")], flip), island([part("XMD"), part("XMF")], flip)],
-                                       [island([part("XMPD")], flip)]], flip), width)
+    upper = Block("p", "VDD", rows_of([[island([part("XMPD")], flip)],
+                                       [island([part("XME"), part("XMC")], flip), island([part("XMD"), part("XMF")], flip)]], flip), width)
     return [lower, upper]
 
 
