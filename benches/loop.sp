@@ -82,10 +82,8 @@ XLTOPP  LSUMP LTOPG LVCMI 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 XLTOPN  LSUMN LTOPG LVCMI 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * eight comparator input networks per side, lumped as in the next-stage load
-XLCMPPN OUTP P2  LCBP 0    sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XLCMPPP OUTP P2B LCBP LCBP sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
-XLCMPNN OUTN P2  LCBN 0    sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XLCMPNP OUTN P2B LCBN LCBN sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XLCMPPN OUTP LGATEP LCBP 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XLCMPNN OUTN LGATEN LCBN 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XLCHOLDP LCBP 0 sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 XLCHOLDN LCBN 0 sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 XLCINP  LVCMI LCBP sky130_fd_pr__cap_mim_m3_1 w=14 l=14

@@ -44,10 +44,8 @@ CNBIAS NBIAS VSS 0.4p
 * ------------------------------------------------------------------------------
 * Comparator input networks, eight per side lumped
 * ------------------------------------------------------------------------------
-XCMPPN INP P1  CBP VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XCMPPP INP P1B CBP CBP sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
-XCMPNN INN P1  CBN VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XCMPNP INN P1B CBN CBN sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XCMPPN INP GATEP CBP VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XCMPNN INN GATEN CBN VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XCHOLDP CBP VSS sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 XCHOLDN CBN VSS sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 XCINP   VCMI CBP sky130_fd_pr__cap_mim_m3_1 w=14 l=14

@@ -6,10 +6,12 @@
 .include circuits/bias.spice
 .include circuits/ladder.spice
 .include circuits/comparator.spice
+.include circuits/bootstrap.spice
 
 * At the default reltol the trip points moved by up to 2 mV with the time step.
-* At 1e-4 they agree with 1e-5 and with a 0.2 ns step.
-.option klu reltol=1e-4
+* At 3e-4 the nominal worst error at tt and slow_cold equalled that at 1e-4,
+* at two thirds of its CPU.
+.option klu reltol=3e-4
 
 * ------------------------------------------------------------------------------
 * Supply, references, clock and power-down
@@ -41,14 +43,32 @@ Xbias   pd pdb vcmi nbias vbn vbp vboostn vboostp vdd 0 bias
 * ------------------------------------------------------------------------------
 Xladder refp refn t1 t3 t5 t7 t9 t11 t13 t15 vcm pd pdb vdd 0 ladder
 
-Xcmp1 inp1 inn1 t1  t15 d1 db1 p1 p1b p2 p2b latch latchb pd pdb nbias vdd 0 comparator
-Xcmp2 inp2 inn2 t3  t13 d2 db2 p1 p1b p2 p2b latch latchb pd pdb nbias vdd 0 comparator
-Xcmp3 inp3 inn3 t5  t11 d3 db3 p1 p1b p2 p2b latch latchb pd pdb nbias vdd 0 comparator
-Xcmp4 inp4 inn4 t7  t9  d4 db4 p1 p1b p2 p2b latch latchb pd pdb nbias vdd 0 comparator
-Xcmp5 inp5 inn5 t9  t7  d5 db5 p1 p1b p2 p2b latch latchb pd pdb nbias vdd 0 comparator
-Xcmp6 inp6 inn6 t11 t5  d6 db6 p1 p1b p2 p2b latch latchb pd pdb nbias vdd 0 comparator
-Xcmp7 inp7 inn7 t13 t3  d7 db7 p1 p1b p2 p2b latch latchb pd pdb nbias vdd 0 comparator
-Xcmp8 inp8 inn8 t15 t1  d8 db8 p1 p1b p2 p2b latch latchb pd pdb nbias vdd 0 comparator
+Xcmp1 inp1 inn1 gp1 gn1 t1  t15 d1 db1 p1 p1b p2 p2b latch latchb pd pdb nbias vdd 0 comparator
+Xcmp2 inp2 inn2 gp2 gn2 t3  t13 d2 db2 p1 p1b p2 p2b latch latchb pd pdb nbias vdd 0 comparator
+Xcmp3 inp3 inn3 gp3 gn3 t5  t11 d3 db3 p1 p1b p2 p2b latch latchb pd pdb nbias vdd 0 comparator
+Xcmp4 inp4 inn4 gp4 gn4 t7  t9  d4 db4 p1 p1b p2 p2b latch latchb pd pdb nbias vdd 0 comparator
+Xcmp5 inp5 inn5 gp5 gn5 t9  t7  d5 db5 p1 p1b p2 p2b latch latchb pd pdb nbias vdd 0 comparator
+Xcmp6 inp6 inn6 gp6 gn6 t11 t5  d6 db6 p1 p1b p2 p2b latch latchb pd pdb nbias vdd 0 comparator
+Xcmp7 inp7 inn7 gp7 gn7 t13 t3  d7 db7 p1 p1b p2 p2b latch latchb pd pdb nbias vdd 0 comparator
+Xcmp8 inp8 inn8 gp8 gn8 t15 t1  d8 db8 p1 p1b p2 p2b latch latchb pd pdb nbias vdd 0 comparator
+
+* bootstrapped input gates, one pair a comparator as each input differs
+Xbootp1 inp1 gp1 p1 p1b vdd 0 bootstrap
+Xbootn1 inn1 gn1 p1 p1b vdd 0 bootstrap
+Xbootp2 inp2 gp2 p1 p1b vdd 0 bootstrap
+Xbootn2 inn2 gn2 p1 p1b vdd 0 bootstrap
+Xbootp3 inp3 gp3 p1 p1b vdd 0 bootstrap
+Xbootn3 inn3 gn3 p1 p1b vdd 0 bootstrap
+Xbootp4 inp4 gp4 p1 p1b vdd 0 bootstrap
+Xbootn4 inn4 gn4 p1 p1b vdd 0 bootstrap
+Xbootp5 inp5 gp5 p1 p1b vdd 0 bootstrap
+Xbootn5 inn5 gn5 p1 p1b vdd 0 bootstrap
+Xbootp6 inp6 gp6 p1 p1b vdd 0 bootstrap
+Xbootn6 inn6 gn6 p1 p1b vdd 0 bootstrap
+Xbootp7 inp7 gp7 p1 p1b vdd 0 bootstrap
+Xbootn7 inn7 gn7 p1 p1b vdd 0 bootstrap
+Xbootp8 inp8 gp8 p1 p1b vdd 0 bootstrap
+Xbootn8 inn8 gn8 p1 p1b vdd 0 bootstrap
 
 * ------------------------------------------------------------------------------
 * Inputs, one pair per comparator

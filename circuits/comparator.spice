@@ -2,29 +2,29 @@
 * comparator.spice  auto-zeroed preamplifier, StrongARM latch, SR output
 * ==============================================================================
 
-.subckt comparator INP INN REFP REFN D DB P1 P1B P2 P2B LATCH LATCHB PD PDB
-+ NBIAS VDD VSS
+.subckt comparator INP INN GATEP GATEN REFP REFN D DB P1 P1B P2 P2B LATCH
++ LATCHB PD PDB NBIAS VDD VSS
 
 * ------------------------------------------------------------------------------
 * Input sampling
 * ------------------------------------------------------------------------------
-* Near 0.9 V at ss, -20 C and 1.7 V each gate of a transmission gate is nearly
-* off, so each PMOS well sits on its bottom plate to drop the body effect. The
-* input switches are of minimum size, because their charge at P1's fall depends
-* on the input level and sets the systematic threshold error.
-XMIPN  INP    P1     BP     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size, 57 k with XMIPP at 0.9 V, slow_cold
-XMIPP  INP    P1B    BP     BP   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as XMIPN
-XMINN  INN    P1     BN     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as XMIPN
-XMINP  INN    P1B    BN     BN   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as XMIPN
+* Each input switch is an NMOS on the stage's bootstrapped input gate, INP
+* or INN plus VDD while P1 is high, so it opens with the MDAC's input switches,
+* after P1E. A transmission gate here sat in the dead band at ss, -20 C and
+* 1.7 V (hundreds of kohm near 1.05 V), and in the next stage that slow branch
+* on the residue left the driving OTA a settling tail of 1 mV. The constant
+* gate drive also makes the switch's charge independent of the input level.
+XMIPN  INP    GATEP  BP     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size, Vgs about VDD
+XMINN  INN    GATEN  BN     VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as XMIPN
 
 * The reference switches open on P2 just ahead of the auto-zero switches, so
-* part of their charge is stored with the offset. At about four times the input
-* switches' width that share cancels the input switches' charge at the same
-* level, at every corner.
-XMRPN  REFP   P2     BP     VSS  sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08   $ charge ratio to XMIPN, 24 k at slow_cold
-XMRPP  REFP   P2B    BP     BP   sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58      $ as XMRPN
-XMRNN  REFN   P2     BN     VSS  sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08   $ as XMRPN
-XMRNP  REFN   P2B    BN     BN   sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58      $ as XMRPN
+* part of their charge is stored with the offset. Now that the input switches'
+* charge no longer follows the input, they are kept small so that their own
+* charge, which follows the tap level, moves the thresholds least.
+XMRPN  REFP   P2     BP     VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ small charge, settles the taps within P2
+XMRPP  REFP   P2B    BP     BP   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.04 ps=4.04      $ as XMRPN
+XMRNN  REFN   P2     BN     VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ as XMRPN
+XMRNP  REFN   P2B    BN     BN   sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.04 ps=4.04      $ as XMRPN
 
 XCP    GP     BP     sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   $ 50 fF
 XCN    GN     BN     sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85   $ 50 fF

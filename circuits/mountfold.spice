@@ -17,14 +17,14 @@ XBIAS PD PDB VCMI NBIAS VBN VBP VBOOSTN VBOOSTP VDD VSS bias
 
 * sub-ADC
 XLADDER VREFP_LADDER VREFN_LADDER T1 T3 T5 T7 T9 T11 T13 T15 VCM PD PDB VDD VSS ladder
-XCMP1 INP INN T1  T15 D1 DB1 P1 P1B P2 P2B LATCH LATCHB PD PDB NBIAS VDD VSS comparator
-XCMP2 INP INN T3  T13 D2 DB2 P1 P1B P2 P2B LATCH LATCHB PD PDB NBIAS VDD VSS comparator
-XCMP3 INP INN T5  T11 D3 DB3 P1 P1B P2 P2B LATCH LATCHB PD PDB NBIAS VDD VSS comparator
-XCMP4 INP INN T7  T9  D4 DB4 P1 P1B P2 P2B LATCH LATCHB PD PDB NBIAS VDD VSS comparator
-XCMP5 INP INN T9  T7  D5 DB5 P1 P1B P2 P2B LATCH LATCHB PD PDB NBIAS VDD VSS comparator
-XCMP6 INP INN T11 T5  D6 DB6 P1 P1B P2 P2B LATCH LATCHB PD PDB NBIAS VDD VSS comparator
-XCMP7 INP INN T13 T3  D7 DB7 P1 P1B P2 P2B LATCH LATCHB PD PDB NBIAS VDD VSS comparator
-XCMP8 INP INN T15 T1  D8 DB8 P1 P1B P2 P2B LATCH LATCHB PD PDB NBIAS VDD VSS comparator
+XCMP1 INP INN GATEP GATEN T1  T15 D1 DB1 P1 P1B P2 P2B LATCH LATCHB PD PDB NBIAS VDD VSS comparator
+XCMP2 INP INN GATEP GATEN T3  T13 D2 DB2 P1 P1B P2 P2B LATCH LATCHB PD PDB NBIAS VDD VSS comparator
+XCMP3 INP INN GATEP GATEN T5  T11 D3 DB3 P1 P1B P2 P2B LATCH LATCHB PD PDB NBIAS VDD VSS comparator
+XCMP4 INP INN GATEP GATEN T7  T9  D4 DB4 P1 P1B P2 P2B LATCH LATCHB PD PDB NBIAS VDD VSS comparator
+XCMP5 INP INN GATEP GATEN T9  T7  D5 DB5 P1 P1B P2 P2B LATCH LATCHB PD PDB NBIAS VDD VSS comparator
+XCMP6 INP INN GATEP GATEN T11 T5  D6 DB6 P1 P1B P2 P2B LATCH LATCHB PD PDB NBIAS VDD VSS comparator
+XCMP7 INP INN GATEP GATEN T13 T3  D7 DB7 P1 P1B P2 P2B LATCH LATCHB PD PDB NBIAS VDD VSS comparator
+XCMP8 INP INN GATEP GATEN T15 T1  D8 DB8 P1 P1B P2 P2B LATCH LATCHB PD PDB NBIAS VDD VSS comparator
 
 * MDAC input and reference switches
 XBOOTP INP GATEP P1 P1B VDD VSS bootstrap
