@@ -167,6 +167,17 @@ Figures are schematic, from the run named beside them.
      - Island gaps of 400 nm, ties from mid-stripe, tracks snapped to 5 nm,
        n-tap bars between load rows, ring contacts kept from corners, and
        the estimated wiring deleted from the drawn cell's schematic.
+   * - The slow_cold residue kept a settling tail that grew slower toward
+       the end of P2 (1.10 mV schematic, 1.74 mV extracted), while tt read
+       0.09 mV.
+     - Each comparator's input transmission gate, minimum size after R19,
+       sat in the dead band near 1.05 V at ss, -20 C and 1.7 V, hundreds of
+       kohm. In the next stage those eight branches hang on the residue, so
+       the OTA kept charging them after its own loop had settled.
+     - The comparator's input switches are single NMOS on the stage's own
+       bootstrapped input gates. Their charge no longer follows the input,
+       so the reference switches were cut to 0.84 and 1.68 um to keep the
+       systematic threshold error within 1.5 mV.
 
 2 Simulation time
 =================
@@ -272,5 +283,13 @@ were set.
        36.8 MHz at slow_cold; bootstrap hold four times shorter (commit
        0404b88, OTA and array extracted).
      - 1.74 mV at slow_cold extracted, against 1.10 mV with every cell
-       schematic. The drawn OTA's output wiring slows the settling tail;
-       see the next attempt.
+       schematic, still a tail whose time constant grew from 8 to 13 ns
+       toward the end of P2.
+   * - 5
+     - Comparator input switches moved from transmission gates to single
+       NMOS on the stage's bootstrapped input gates (commit after 0404b88,
+       OTA and array extracted). The next stage's comparators had sat in the
+       dead band near 1.05 V, a slow R-C branch on the residue.
+     - 0.19 mV at slow_cold extracted, in-circuit gain 77 dB. Replacing the
+       load's comparator switches by ideally driven ones had first shown
+       the cause: 0.04 mV on schematic against 1.10 mV.

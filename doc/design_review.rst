@@ -210,10 +210,10 @@ the commit that made the fix, at the corner named.
      - The comparators' 150 fF hold capacitors made the next stage's input
        about 2.2 pF a side, against the 1.48 pF in the loop bench.
      - The hold capacitors are cut to 30 fF with minimum-size input
-       switches and wider reference switches, which open on P2 ahead of the
-       auto-zero switches and cancel the input switches' charge. A
-       comparator's input falls from 201 to 56 fF a side (transient charge,
-       tt). The loop bench carries the real next-stage network and prints
+       switches, now single NMOS on the bootstrapped input gates, whose
+       charge does not follow the input. A comparator's input falls from
+       201 to about 56 fF a side (transient charge, tt, with the earlier
+       transmission gates). The loop bench carries the real next-stage network and prints
        the loop's unity-gain frequency, 36.8 MHz at slow_cold with the drawn
        OTA extracted.
      - loop at every corner (loop_unity_mhz); thresholds
@@ -229,8 +229,12 @@ the commit that made the fix, at the corner named.
        stage's input bootstraps held their bottom plates at VSS while their
        gates rose, so each turn-on pulled this stage's outputs' common mode
        0.28 V down at the start of P2 (the hold now falls four times
-       sooner). The staircase prints the in-circuit gain,
-       output over summing-node difference at the end of P2.
+       sooner). A fourth cause held slow_cold at 1.74 mV extracted: the next
+       stage's comparator input gates sat in the dead band near 1.05 V, a
+       slow branch on the residue. They are now NMOS on the bootstrapped
+       input gates, and slow_cold reads 0.19 mV extracted. The staircase
+       prints the in-circuit gain, output over summing-node difference at
+       the end of P2.
      - staircase (ota_gain_in_circuit_db), loop
    * - R21
      - minor
