@@ -53,6 +53,11 @@ def column(columns, name):
     raise MeasureError(f"no column {name}")
 
 
+def difference(columns, positive, negative):
+    """Differential waveform of two columns."""
+    return [p - n for p, n in zip(column(columns, positive), column(columns, negative))]
+
+
 def environment(name):
     """A corner value that signoff sets, as a float."""
     value = os.environ.get(name)

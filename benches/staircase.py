@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, column, crossings, environment,  # noqa: E402
+from measure import (MeasureError, column, crossings, difference, environment,  # noqa: E402
                      read_wrdata, run_post, sample)
 
 REFERENCE_OHMS = 10.0
@@ -51,12 +51,11 @@ def evaluate(columns, vdd, vref):
     if len(sampling) < 17:
         raise MeasureError(f"{len(sampling)} falls of P1E after READY, 17 needed")
 
-    residue = [p - n for p, n in zip(column(columns, "v(resp)"), column(columns, "v(resn)"))]
-    stimulus = [p - n for p, n in zip(column(columns, "v(inps)"), column(columns, "v(inns)"))]
+    residue = difference(columns, "v(resp)", "v(resn)")
+    stimulus = difference(columns, "v(inps)", "v(inns)")
     decisions = [column(columns, f"v(x1.d{k})") for k in range(1, 9)]
     code_bits = [column(columns, f"v(code{bit})") for bit in range(4)]
-    summing = [p - n for p, n in zip(column(columns, "v(x1.xcore.sump)"),
-                                     column(columns, "v(x1.xcore.sumn)"))]
+    summing = difference(columns, "v(x1.xcore.sump)", "v(x1.xcore.sumn)")
     refp_current = [(a - b) / REFERENCE_OHMS
                     for a, b in zip(column(columns, "v(refp)"), column(columns, "v(refp1)"))]
     refn_current = [(a - b) / REFERENCE_OHMS

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, column, crossings, dft_samples,  # noqa: E402
+from measure import (MeasureError, column, crossings, dft_samples, difference,  # noqa: E402
                      environment, read_wrdata, run_post, sample)
 from staircase import ideal_residue  # noqa: E402
 
@@ -32,8 +32,8 @@ def evaluate(columns, vdd, vref):
                 if t > ready_rises[0]]
     p2e_falls = crossings(time, column(columns, "v(x1.xcore.p2e)"), half, "fall")
 
-    residue = [p - n for p, n in zip(column(columns, "v(resp)"), column(columns, "v(resn)"))]
-    stimulus = [p - n for p, n in zip(column(columns, "v(inps)"), column(columns, "v(inns)"))]
+    residue = difference(columns, "v(resp)", "v(resn)")
+    stimulus = difference(columns, "v(inps)", "v(inns)")
     decisions = [column(columns, f"v(x1.d{k})") for k in range(1, 9)]
     supply = column(columns, "v(vdd)")
 

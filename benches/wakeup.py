@@ -8,8 +8,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, column, crossings, environment, read_wrdata,  # noqa: E402
-                     run_post, sample)
+from measure import (MeasureError, column, crossings, difference, environment,  # noqa: E402
+                     read_wrdata, run_post, sample)
 from staircase import ideal_residue  # noqa: E402
 
 EDGES = 12
@@ -33,8 +33,8 @@ def wake(time, columns, pd_fall, vdd, vref):
     period = (edges[-1] - edges[0]) / (EDGES - 1)
     p1e_falls = crossings(time, column(columns, "v(x1.xcore.p1e)"), half, "fall")
     p2e_falls = crossings(time, column(columns, "v(x1.xcore.p2e)"), half, "fall")
-    residue = [p - n for p, n in zip(column(columns, "v(resp)"), column(columns, "v(resn)"))]
-    stimulus = [p - n for p, n in zip(column(columns, "v(inps)"), column(columns, "v(inns)"))]
+    residue = difference(columns, "v(resp)", "v(resn)")
+    stimulus = difference(columns, "v(inps)", "v(inns)")
     decisions = [column(columns, f"v(x1.d{k})") for k in range(1, 9)]
     ready = column(columns, "v(ready)")
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from measure import (MeasureError, average, column, crossings, dft_amplitude,  # noqa: E402
+from measure import (MeasureError, average, column, crossings, dft_amplitude, difference,  # noqa: E402
                      read_wrdata, run_post, sample, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -114,3 +114,14 @@ def test_run_post_fails_on_missing_input(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         run_post("bench", lambda folder: read_wrdata(folder / "absent.txt"))
     assert stop.value.code and "bench" in str(stop.value.code)
+
+
+def test_difference_keeps_sign_and_order():
+    columns = {"time": [0.0, 1.0], "v(a)": [1.0, 0.5], "v(b)": [0.25, 0.75]}
+    assert difference(columns, "v(a)", "v(b)") == [0.75, -0.25]
+    assert difference(columns, "v(b)", "v(a)") == [-0.75, 0.25]
+
+
+def test_difference_of_missing_column_fails():
+    with pytest.raises(MeasureError):
+        difference({"time": [0.0], "v(a)": [1.0]}, "v(a)", "v(b)")
