@@ -8,10 +8,11 @@
 .include circuits/comparator.spice
 .include circuits/bootstrap.spice
 
-* At the default reltol the trip points moved by up to 2 mV with the time step.
-* At 3e-4 the nominal worst error at tt and slow_cold equalled that at 1e-4,
-* at two thirds of its CPU.
-.option klu reltol=3e-4
+* With transmission-gate input switches the trip points moved by up to 2 mV
+* with reltol. With the bootstrapped ones the nominal worst errors at the
+* default reltol are within one 1 mV step of those at 3e-4 (tt 0.5 and 0.5,
+* slow_cold 1.5 and 0.5, fast_hot 0.5 and 1.5 mV), at 60% of the CPU.
+.option klu
 
 * ------------------------------------------------------------------------------
 * Supply, references, clock and power-down
