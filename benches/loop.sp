@@ -15,7 +15,7 @@ Amplification-phase loop gains of the OTA: differential, common mode, boosters
 VDD     VDD      0     {vdd}
 VPD     PD       0     0
 VPDB    PDB      0     {vdd}
-VPHASE  PHASE    0     1
+VPHASE  PHASE    0     0
 VINIT   INIT     0     0
 VMID    MID      0     {vcm}
 RMID    MID      VCM   6k
@@ -108,9 +108,10 @@ BCMFB   CMFBDC   0     V = min(max(v(VBP) + (v(OUTP) + v(OUTN))/2 - v(VCM), 0), 
 LCMFB   CMFBDC   CMFB  1e6
 .option rshunt=1e12
 
-* The sparse solver, because with KLU the operating points at ss and -20 C
-* fail to converge and fall back to transient ones.
-.option sparse
+* The sparse solver and more DC iterations, because with KLU, or with the
+* default 100 iterations in P1, the operating points at ss and -20 C fail to
+* converge and fall back to transient ones.
+.option sparse itl1=500 itl2=500
 
 * The operating point starts from the settled state, because at ss and -20 C
 * the solver otherwise stops on a state with the outputs at 0.66 V.
@@ -153,6 +154,34 @@ RFBSTP  XFORCE   VBOOSTP 1e12
 
 .control
 set num_threads=1
+
+* ------------------------------------------------------------------------------
+* Common-mode loop in P1
+* ------------------------------------------------------------------------------
+* In P1 the outputs are shorted, the next stage is off the outputs and the
+* switched capacitors sit between the outputs and CMFB. It is measured first,
+* from the node set, because at ss and -20 C an operating point in P1 after
+* the P2 runs fails to converge.
+alter rfoutp = 1e-3
+alter rfoutn = 1e-3
+ac dec 40 1k 10g
+let sense_p1 = v(CMFB) / v(FORCE)
+set sense_plot = $curplot
+alter rfoutp = 1e12
+alter rfoutn = 1e12
+alter rfcmfb = 1e-3
+ac dec 40 1k 10g
+let drive = (v(OUTP) + v(OUTN)) / 2 / v(FORCE)
+let loop = -drive * {$sense_plot}.sense_p1
+let magnitude = db(loop)
+let phase = 180 / pi * cph(loop)
+meas ac cm1_unity when magnitude=0 cross=last
+meas ac cm1_phase find phase when magnitude=0 cross=last
+let cm1_margin = 180 + cm1_phase
+set cm1_pm = $&cm1_margin
+set cm1_hz = $&cm1_unity
+alter rfcmfb = 1e12
+alter vphase dc = 1
 
 * ------------------------------------------------------------------------------
 * Differential loop in P2
@@ -228,33 +257,6 @@ let boostp_margin = 180 + boostp_phase
 set boostp_pm = $&boostp_margin
 set boostp_hz = $&boostp_unity
 alter rfbstp = 1e12
-
-* ------------------------------------------------------------------------------
-* Common-mode loop in P1
-* ------------------------------------------------------------------------------
-* In P1 the outputs are shorted, the next stage is off the outputs and the
-* switched capacitors sit between the outputs and CMFB. The circuit is reset
-* first, so that the operating point starts again from the node set.
-reset
-alter vphase dc = 0
-alter rfoutp = 1e-3
-alter rfoutn = 1e-3
-ac dec 40 1k 10g
-let sense_p1 = v(CMFB) / v(FORCE)
-set sense_plot = $curplot
-alter rfoutp = 1e12
-alter rfoutn = 1e12
-alter rfcmfb = 1e-3
-ac dec 40 1k 10g
-let drive = (v(OUTP) + v(OUTN)) / 2 / v(FORCE)
-let loop = -drive * {$sense_plot}.sense_p1
-let magnitude = db(loop)
-let phase = 180 / pi * cph(loop)
-meas ac cm1_unity when magnitude=0 cross=last
-meas ac cm1_phase find phase when magnitude=0 cross=last
-let cm1_margin = 180 + cm1_phase
-set cm1_pm = $&cm1_margin
-set cm1_hz = $&cm1_unity
 
 * ------------------------------------------------------------------------------
 * Figures
