@@ -8,11 +8,10 @@
 .include circuits/comparator.spice
 .include circuits/bootstrap.spice
 
-* With transmission-gate input switches the trip points moved by up to 2 mV
-* with reltol. With the bootstrapped ones the nominal worst errors at the
-* default reltol are within one 1 mV step of those at 3e-4 (tt 0.5 and 0.5,
-* slow_cold 1.5 and 0.5, fast_hot 0.5 and 1.5 mV), at 60% of the CPU.
-.option klu
+* At the default reltol the trip points move with the time step. Two of the
+* 30 slow_cold seeds read 10 mV worse there than at 3e-4, which agrees with
+* 1e-4 on the nominal runs.
+.option klu reltol=3e-4
 
 * ------------------------------------------------------------------------------
 * Supply, references, clock and power-down
