@@ -25,39 +25,48 @@ Section 3.1.
 
 The table gives each row of the specification at the three corners of
 process, supply and temperature: tt (1.8 V, 27 C), slow_cold (ss, 1.7 V,
--20 C) and fast_hot (ff, 1.9 V, 70 C). Every figure is schematic: no block
-is drawn yet, and rows that the specification holds after extraction are
-judged here on the schematic. The figures come from `signoff run
-signoff/mountfold.toml` in CI on a clean clone of this project, the run
-before the supply bench's sample window was corrected. The three supply_rejection figures come from
-the corrected measurement script run again on that run's own records. The
-report of a run is build/signoff/mountfold/report.json. The stretch rows
-(model SNDR, supply rejection under mismatch) are printed by every run and
-gate nothing.
+-20 C) and fast_hot (ff, 1.9 V, 70 C). The drawn OTA and capacitor array are
+simulated extracted in every stage bench, and the switches, bias, sub-ADC
+and phases as schematic. Figures come from `.ci/run` on a clean clone of
+commit eee17ee (`signoff run signoff/mountfold.toml`, whose report is
+build/signoff/mountfold/report.json), which ended SIGNOFF OPEN with every
+row met but those of the parts not built yet. That run took 28.5 minutes on
+8 cores and 195 minutes of CPU. Its thresholds bench ran at the default
+reltol, which moved two slow_cold seeds by 10 mV, so the bench is back at
+reltol 3e-4 and the threshold_error figures below come from the CI run of
+commit 584ad61 at that setting with the same comparator (32.1 minutes,
+219 minutes of CPU). The stretch rows are printed by every run and gate
+nothing.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| residue_error | at most 2 mV | 1.00 | 302 | 0.298 | missed at slow_cold, pending |
-| ota_gain | at least 75 dB | 92.0 | 96.4 | 82.6 | met |
-| loop_phase_margin | at least 60 deg | 88.4 | 89.2 | 87.4 | met |
-| threshold_error, worst of 30 seeds | at most 25 mV | 7.75 | 5.75 | 11.25 | met |
-| supply_rejection | at least 45 dB | 84.1 | 33.7 | 78.8 | missed at slow_cold, pending |
-| wake_up | at most 8 clocks | 5 | 13 (never settled) | 5 | missed at slow_cold, pending |
-| ready_no_earlier | at least 0 clocks | 3 | -5 | 3 | missed at slow_cold, pending |
-| power_down_current | at most 2 uA | | | 1.42 | met (fast corner only) |
-| active_power | at most 7 mW | 1.86 | | | met (typical only) |
-| function_typical | at most 2 mV | 1.00 | | | met (typical only) |
-| function_every_corner | at most 0 points | 0 | 7 | 0 | missed at slow_cold, pending |
-| cm_loop_phase_margin | at least 45 deg | 91.2 | 54.2 | 93.8 | met |
-| booster_phase_margin | at least 45 deg | 68.1 | 67.1 | 70.0 | met |
-| bias_start_up | at most 300 ns | 160 | 221 | 126 | met |
-| model_agreement | at most 0.5 mV | | | | no model yet, pending |
-| logic_bench, logic_reset | 0 | | | | no logic bench yet, pending |
-| flow_violations, setup and hold slack | 0, at least 0 ns | | | | no flow yet, pending |
+| Row | Limit | tt | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| residue_error | at most 2 mV | 0.079 | 0.190 | 0.110 | extracted core | met |
+| ota_gain | at least 75 dB | 89.1 | 93.4 | 81.5 | extracted OTA | met |
+| loop_phase_margin | at least 60 deg | 88.1 | 89.0 | 87.0 | extracted core | met |
+| threshold_error, worst of 30 seeds | at most 25 mV | 9.5 | 9.5 | 10.5 | schematic | met |
+| supply_rejection | at least 45 dB | 77.9 | 79.2 | 79.8 | extracted core | met |
+| wake_up | at most 8 clocks | 6 | 5 | 6 | extracted core | met |
+| ready_no_earlier | at least 0 clocks | 2 | 3 | 2 | extracted core | met |
+| power_down_current | at most 2 uA | | | 0.54 | extracted core | met (fast corner only) |
+| active_power | at most 7 mW | 2.61 | | | extracted core | met (typical only) |
+| function_typical | at most 2 mV | 0.079 | | | extracted core | met (typical only) |
+| function_every_corner | at most 0 points | 0 | 0 | 0 | extracted core | met |
+| cm_loop_phase_margin | at least 45 deg | 59.6 | 58.1 | 61.4 | extracted core | met |
+| booster_phase_margin | at least 45 deg | 64.8 | 64.9 | 65.9 | extracted OTA | met |
+| bias_start_up | at most 300 ns | 150 | 259 | 113 | schematic | met |
+| supply_rejection_mismatch (stretch) | at least 40 dB | 57.5 (worst of 5) | | | extracted core, 5 seeds | met |
+| model_agreement, model_sndr | | | | | | no model yet, pending |
+| logic_bench, logic_reset | 0 | | | | | no logic bench yet, pending |
+| flow_violations, setup and hold slack | 0, at least 0 ns | | | | | no flow yet, pending |
 
-Open rows and parts are listed, with their reasons, in signoff/pending.
-The failure at slow_cold and its first attempted fix are described in the
-design notes, Section 3.
+The drawn cells are signed off in their own configurations, each ending
+SIGNOFF PASS in the same run: the OTA (signoff/ota.toml, 8113 um2, zero DRC
+errors in KLayout and Magic, LVS match, extracted gain 89.1, 93.4 and
+81.5 dB) and the capacitor array (signoff/capacitor_array.toml, 9240 um2,
+worst extracted unit 0.0054% from the mean of sixteen, Cf within 0.0003% of
+two units). The loop's unity-gain frequency with the real next-stage load is
+35.2, 29.5 and 41.5 MHz. Open parts are listed, with their reasons, in
+signoff/pending.
 
 ## 2 Pins
 
