@@ -9,8 +9,8 @@
 .include circuits/bootstrap.spice
 
 * At the default reltol the trip points move with the time step. Two of the
-* 30 slow_cold seeds read 10 mV worse there than at 3e-4, which agrees with
-* 1e-4 on the nominal runs.
+* 30 slow_cold seeds read 10 mV worse there than at 3e-4, whose nominal tt and
+* slow_cold results equal those at 1e-4.
 .option klu reltol=3e-4
 
 * ------------------------------------------------------------------------------
