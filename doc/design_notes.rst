@@ -328,8 +328,9 @@ were set.
 `make crossings` runs the staircase and wake-up benches outside CI where the
 specification's ranges cross: slow devices at 70 C on 1.7 V, fast devices at
 -20 C on 1.9 V, and fast devices at 70 C on 1.7 V. The table gives the
-figures of `signoff sim ... --at` runs of commit 637ab4a, with the drawn OTA
-and array extracted.
+figures of `signoff sim ... --at` runs, the staircase at commit 637ab4a and
+the wake-up at eee17ee, with the drawn OTA and array extracted. Every
+crossing meets the rows.
 
 .. list-table::
    :header-rows: 1
@@ -340,10 +341,10 @@ and array extracted.
      - wake-up clocks (READY margin)
    * - ss, 70 C, 1.7 V
      - 0.240 mV (0), in-circuit gain 74.5 dB
-     - WAKE_SS
+     - 6 clocks (2)
    * - ff, -20 C, 1.9 V
      - 0.068 mV (0), in-circuit gain 83.5 dB
-     - WAKE_FF_COLD
+     - 5 clocks (3)
    * - ff, 70 C, 1.7 V
      - 0.138 mV (0), in-circuit gain 80.9 dB
-     - WAKE_FF_LOW
+     - 6 clocks (2)

@@ -274,8 +274,8 @@ the commit that made the fix, at the corner named.
        names.
      - ota.sp finds each operating point by a DC sweep and reads the gain
        from an AC run about it. loop.sp gives every meas its own name, so a
-       failed one voids the run, and uses the sparse solver, with which
-       every operating point converges.
+       failed one voids the run, and uses the sparse solver with raised DC
+       iteration limits, with which every operating point converges.
      - ota, loop
    * - R26
      - minor
