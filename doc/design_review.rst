@@ -252,9 +252,10 @@ the commit that made the fix, at the corner named.
        real phases the old comparator showed 6.5 mV of systematic error at
        tt and 9.5 mV at fast_hot.
      - The bench runs on the phases and bias cells, and the comparator was
-       resized (R19). Over 30 seeds the worst errors are 8.5, 10.5 and
-       9.5 mV at tt, slow_cold and fast_hot, sigma 2.6 to 3.1 mV, systematic
-       at most 1.0 mV (`signoff sim` thresholds, 30 samples a corner).
+       resized (R19) and its input switches bootstrapped (R20). Over 30
+       seeds the worst errors are 9.5, 9.5 and 10.5 mV at tt, slow_cold and
+       fast_hot (CI run of 584ad61), and the nominal errors 0.5, 0.5 and
+       1.5 mV.
      - thresholds, 30 seeds at every corner
    * - R23
      - minor
