@@ -78,16 +78,16 @@ XLSW7 OUTP OUTN LGATEP LGATEN LBP7 LBN7 0 VDD P2B P2 VREFP VREFN VDD 0 unit_swit
 XLSW8 OUTP OUTN LGATEP LGATEN LBP8 LBN8 0 VDD P2B P2 VREFP VREFN VDD 0 unit_switches
 XLARRAY LBP1 LBP2 LBP3 LBP4 LBP5 LBP6 LBP7 LBP8 LBN1 LBN2 LBN3 LBN4 LBN5 LBN6 LBN7 LBN8
 +       LSUMP LSUMN LCM LCM 0 capacitor_array
-XLTOPP  LSUMP LTOPG LVCMI 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLTOPN  LSUMN LTOPG LVCMI 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLTOPP  LSUMP LTOPG LVCMI 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the stage's top-plate switch
+XLTOPN  LSUMN LTOPG LVCMI 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XLTOPP
 
 * eight comparator input networks per side, lumped as in the next-stage load
-XLCMPPN OUTP LGATEP LCBP 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XLCMPNN OUTN LGATEN LCBN 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XLCHOLDP LCBP 0 sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-XLCHOLDN LCBN 0 sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-XLCINP  LVCMI LCBP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XLCINN  LVCMI LCBN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XLCMPPN OUTP LGATEP LCBP 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3  $ eight comparator input switches
+XLCMPNN OUTN LGATEN LCBN 0 sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3  $ as XLCMPPN
+XLCHOLDP LCBP 0 sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8  $ eight 30 fF hold capacitors
+XLCHOLDN LCBN 0 sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8  $ as XLCHOLDP
+XLCINP  LVCMI LCBP sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ eight 50 fF input capacitors
+XLCINN  LVCMI LCBN sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ as XLCINP
 CWLCBP  LCBP     0   72f
 CWLCBN  LCBN     0   72f
 

@@ -37,19 +37,19 @@ XARRAY BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8
 * ------------------------------------------------------------------------------
 XBIAS  PD PDB VCMI NBIAS VBN VBP VBOOSTN VBOOSTP VDD VSS bias
 XBOOTTOP VCMI TOPGATE P1E P1EB VDD VSS bootstrap
-XTOPP  SUMP TOPGATE VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTOPN  SUMN TOPGATE VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTOPP  SUMP TOPGATE VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the stage's top-plate switch
+XTOPN  SUMN TOPGATE VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XTOPP
 CNBIAS NBIAS VSS 0.4p
 
 * ------------------------------------------------------------------------------
 * Comparator input networks, eight per side lumped
 * ------------------------------------------------------------------------------
-XCMPPN INP GATEP CBP VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XCMPNN INN GATEN CBN VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-XCHOLDP CBP VSS sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-XCHOLDN CBN VSS sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-XCINP   VCMI CBP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XCINN   VCMI CBN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCMPPN INP GATEP CBP VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3  $ eight comparator input switches
+XCMPNN INN GATEN CBN VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3  $ as XCMPPN
+XCHOLDP CBP VSS sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8  $ eight 30 fF hold capacitors
+XCHOLDN CBN VSS sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8  $ as XCHOLDP
+XCINP   VCMI CBP sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ eight 50 fF input capacitors
+XCINN   VCMI CBN sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ as XCINP
 CWCBP   CBP  VSS 72f
 CWCBN   CBN  VSS 72f
 

@@ -24,16 +24,16 @@ XBIASA  PDA PDBA VCMIA NBIASA VBNA VBPA VBOOSTNA VBOOSTPA VDDA 0 bias
 
 * Tail and booster tails, drains near 0.2 V
 VTAILA  TAILA   0      0.2
-XTAILA  TAILA VBNA 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=46
+XTAILA  TAILA VBNA 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=69  $ OTA tail m=63 and two PMOS booster tails (3 copies each)
 
 * Loads and booster tails, drains 0.4 V below VDD
 ELOADA  LOADA   0      VDDA 0 1
 VLOADA  LOADA   DLOADA 0.4
-XLOADA  DLOADA VBPA VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=46
+XLOADA  DLOADA VBPA VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=46  $ the loads' gate area on CMFB while INIT ties it to VBP, and booster tails
 
 * Comparators' tails, booster inputs and top-plate switches
 VCOMPA  DCOMPA  0      0.6
-XCOMPA  DCOMPA NBIASA 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
+XCOMPA  DCOMPA NBIASA 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8  $ the eight comparators' tails
 CBNA    VBOOSTNA 0     40f
 CBPA    VBOOSTPA 0     40f
 CCMIA   VCMIA   0      50f
@@ -50,16 +50,16 @@ XBIASB  PDB PDBB VCMIB NBIASB VBNB VBPB VBOOSTNB VBOOSTPB VDDB 0 bias
 
 * Tail and booster tails, drains near 0.2 V
 VTAILB  TAILB   0      0.2
-XTAILB  TAILB VBNB 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=46
+XTAILB  TAILB VBNB 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=69  $ OTA tail m=63 and two PMOS booster tails (3 copies each)
 
 * Loads and booster tails, drains 0.4 V below VDD
 ELOADB  LOADB   0      VDDB 0 1
 VLOADB  LOADB   DLOADB 0.4
-XLOADB  DLOADB VBPB VDDB VDDB sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=46
+XLOADB  DLOADB VBPB VDDB VDDB sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=46  $ the loads' gate area on CMFB while INIT ties it to VBP, and booster tails
 
 * Comparators' tails, booster inputs and top-plate switches
 VCOMPB  DCOMPB  0      0.6
-XCOMPB  DCOMPB NBIASB 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
+XCOMPB  DCOMPB NBIASB 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8  $ the eight comparators' tails
 CBNB    VBOOSTNB 0     40f
 CBPB    VBOOSTPB 0     40f
 CCMIB   VCMIB   0      50f
@@ -76,16 +76,16 @@ XBIASC  PDC PDBC VCMIC NBIASC VBNC VBPC VBOOSTNC VBOOSTPC VDDC 0 bias
 
 * Tail and booster tails, drains near 0.2 V
 VTAILC  TAILC   0      0.2
-XTAILC  TAILC VBNC 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=46
+XTAILC  TAILC VBNC 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=69  $ OTA tail m=63 and two PMOS booster tails (3 copies each)
 
 * Loads and booster tails, drains 0.4 V below VDD
 ELOADC  LOADC   0      VDDC 0 1
 VLOADC  LOADC   DLOADC 0.4
-XLOADC  DLOADC VBPC VDDC VDDC sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=46
+XLOADC  DLOADC VBPC VDDC VDDC sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=46  $ the loads' gate area on CMFB while INIT ties it to VBP, and booster tails
 
 * Comparators' tails, booster inputs and top-plate switches
 VCOMPC  DCOMPC  0      0.6
-XCOMPC  DCOMPC NBIASC 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
+XCOMPC  DCOMPC NBIASC 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8  $ the eight comparators' tails
 CBNC    VBOOSTNC 0     40f
 CBPC    VBOOSTPC 0     40f
 CCMIC   VCMIC   0      50f

@@ -190,6 +190,17 @@ Figures are schematic, from the run named beside them.
        and 584ad61).
      - Trip points move with the time step when the tolerance is loose.
      - The thresholds bench stays at reltol 3e-4, at 51 s a run.
+   * - The outputs' common mode fell 0.28 V at the start of every P2 and
+       recovered over 30 ns at slow_cold.
+     - The next stage's input bootstraps held their bottom plates at VSS
+       through a slow hold while their gates rose, so IN and VSS were joined
+       through XMinput and XMbottom, here the residue outputs.
+     - The hold falls four times sooner (L 1), which keeps every device pair
+       below 1.95 V (1.948 V at fast_hot).
+   * - The start-up bench loaded VBN with 46 tail copies, fewer than the
+       OTA's 63 plus the PMOS boosters' tails after the OTA grew.
+     - The bench's load was sized for the 446 uA OTA.
+     - 69 copies. Start-up stays 150, 259 and 113 ns.
 
 2 Simulation time
 =================
@@ -254,7 +265,9 @@ budget per run.
      - none
      - not run by signoff run, as no row reads them
 
-The runs of that CI summed to 224 minutes, thresholds 76, supply 66, wakeup
+The loop bench changed after that run (P1 loop first, more DC iterations),
+and its runs in the CI of eee17ee were again under 90 s. The runs of that CI
+summed to 224 minutes, thresholds 76, supply 66, wakeup
 36 and staircase 32, over the 200 allowed. The whole `.ci/run` took 32.1
 minutes on 8 cores and 219 minutes of CPU (user and system).
 That run also failed the three loop rows at slow_cold, whose P1 operating
