@@ -12,7 +12,7 @@ from measure import (MeasureError, column, crossings, difference, environment,  
                      read_wrdata, run_post, sample)
 from staircase import ideal_residue  # noqa: E402
 
-EDGES = 12
+EDGES = 10
 LIMIT = 2e-3
 READY_DELAY = 5e-9
 

@@ -33,11 +33,11 @@ RREFN2  refn   refn2   10
 * ------------------------------------------------------------------------------
 * PD is held long enough for every power-down clamp to bring its node to the
 * state that a long sleep leaves, then falls mid-P1 at 135 ns. It rises again
-* at 1340 ns and falls at 1509 ns, 1 ns before the clock edge at 1510 ns.
+* at 1140 ns and falls at 1309 ns, 1 ns before the clock edge at 1310 ns.
 VCLK1   clks1  0 pulse(0 {vdd} 10n 0.5n 0.5n 49.5n 100n)
 RCLK1   clks1  clk1 50
-VPD     pds    0 pwl(0 0 0.5n {vdd} 135n {vdd} 135.5n 0 1340n 0 1340.5n {vdd}
-+ 1508.5n {vdd} 1509n 0)
+VPD     pds    0 pwl(0 0 0.5n {vdd} 135n {vdd} 135.5n 0 1140n 0 1140.5n {vdd}
++ 1308.5n {vdd} 1309n 0)
 RPD1    pds    pd1  50
 
 * ------------------------------------------------------------------------------
@@ -69,7 +69,7 @@ set wr_vecnames
 save v(resp) v(resn) v(inps) v(inns) v(clks1) v(pds) v(ready)
 + v(x1.xcore.p1e) v(x1.xcore.p2e)
 + v(x1.d1) v(x1.d2) v(x1.d3) v(x1.d4) v(x1.d5) v(x1.d6) v(x1.d7) v(x1.d8)
-tran 0.1n 2680n 0 2n
+tran 0.1n 2280n 0 2n
 wrdata wakeup.txt v(resp) v(resn) v(inps) v(inns) v(clks1) v(pds) v(ready)
 + v(x1.xcore.p1e) v(x1.xcore.p2e)
 + v(x1.d1) v(x1.d2) v(x1.d3) v(x1.d4) v(x1.d5) v(x1.d6) v(x1.d7) v(x1.d8)

@@ -9,7 +9,8 @@
 * Inputs
 * ------------------------------------------------------------------------------
 Xclkn      CLK     VSS VSS VDD VDD clkn    sky130_fd_sc_hd__inv_1
-Xdrv_pdb   PD      VSS VSS VDD VDD PDB     sky130_fd_sc_hd__inv_2      $ PD gates, not timed
+XMdrv_pdbn   PDB     PD      VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 mult=2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ PD gates, not timed; 2 fingers as inv_2
+XMdrv_pdbp   PDB     PD      VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XMdrv_pdbn
 
 * ------------------------------------------------------------------------------
 * Cross-coupled core
@@ -29,23 +30,32 @@ Xgap2      P2      VSS VSS VDD VDD gap2    sky130_fd_sc_hd__dlygate4sd3_1     $ 
 * falls ahead of P1 and rises with it.
 Xhold1     early1  VSS VSS VDD VDD hold1   sky130_fd_sc_hd__clkdlybuf4s50_2   $ P1E lead 0.5 ns at tt
 Xp1n       hold1   VSS VSS VDD VDD drive1n sky130_fd_sc_hd__inv_1
-Xp1a       drive1n VSS VSS VDD VDD drive1a sky130_fd_sc_hd__inv_2
-Xp1b       drive1a VSS VSS VDD VDD drive1b sky130_fd_sc_hd__inv_2
-Xdrv_p1    drive1b VSS VSS VDD VDD P1      sky130_fd_sc_hd__inv_12     $ 230 fF, 0.31 ns rise
-Xdrv_p1b   drive1a VSS VSS VDD VDD P1B     sky130_fd_sc_hd__inv_12     $ 215 fF, 0.29 ns rise
+XMp1an       drive1a drive1n VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 mult=2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ stage of the driver chain; 2 fingers as inv_2
+XMp1ap       drive1a drive1n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XMp1an
+XMp1bn       drive1b drive1a VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 mult=2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ stage of the driver chain; 2 fingers as inv_2
+XMp1bp       drive1b drive1a VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XMp1bn
+XMdrv_p1n    P1      drive1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=12 mult=12 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ 230 fF, 0.31 ns rise; 12 fingers as inv_12
+XMdrv_p1p    P1      drive1b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XMdrv_p1n
+XMdrv_p1bn   P1B     drive1a VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=12 mult=12 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ 215 fF, 0.29 ns rise; 12 fingers as inv_12
+XMdrv_p1bp   P1B     drive1a VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XMdrv_p1bn
 
 Xdrv_p1eb  drive1a CLK    VSS VSS VDD VDD P1EB sky130_fd_sc_hd__nand2_2   $ 35 fF, P1E rise near P1's
-Xdrv_p1e   P1EB    VSS VSS VDD VDD P1E     sky130_fd_sc_hd__inv_2      $ 30 fF, 0.16 ns fall
+XMdrv_p1en   P1E     P1EB    VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 mult=2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ 30 fF, 0.16 ns fall; 2 fingers as inv_2
+XMdrv_p1ep   P1E     P1EB    VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XMdrv_p1en
 
 * ------------------------------------------------------------------------------
 * P2 and P2E
 * ------------------------------------------------------------------------------
 Xhold2     early2  VSS VSS VDD VDD hold2   sky130_fd_sc_hd__clkdlybuf4s50_2   $ P2E lead 0.5 ns at tt
 Xp2n       hold2   VSS VSS VDD VDD drive2n sky130_fd_sc_hd__inv_1
-Xp2a       drive2n VSS VSS VDD VDD drive2a sky130_fd_sc_hd__inv_2
-Xp2b       drive2a VSS VSS VDD VDD drive2b sky130_fd_sc_hd__inv_4
-Xdrv_p2    drive2b VSS VSS VDD VDD P2      sky130_fd_sc_hd__inv_16     $ 315 fF, 0.32 ns rise
-Xdrv_p2b   drive2a VSS VSS VDD VDD P2B     sky130_fd_sc_hd__inv_12     $ 200 fF, 0.16 ns fall
+XMp2an       drive2a drive2n VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 mult=2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ stage of the driver chain; 2 fingers as inv_2
+XMp2ap       drive2a drive2n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XMp2an
+XMp2bn       drive2b drive2a VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ stage of the driver chain; 4 fingers as inv_4
+XMp2bp       drive2b drive2a VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XMp2bn
+XMdrv_p2n    P2      drive2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=16 mult=16 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ 315 fF, 0.32 ns rise; 16 fingers as inv_16
+XMdrv_p2p    P2      drive2b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XMdrv_p2n
+XMdrv_p2bn   P2B     drive2a VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=12 mult=12 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ 200 fF, 0.16 ns fall; 12 fingers as inv_12
+XMdrv_p2bp   P2B     drive2a VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XMdrv_p2bn
 
 Xdrv_p2eb  drive2a early2 VSS VSS VDD VDD P2EB sky130_fd_sc_hd__nand2_1   $ pin and wire only
 Xdrv_p2e   P2EB    VSS VSS VDD VDD P2E     sky130_fd_sc_hd__inv_1      $ pin and wire only
@@ -56,8 +66,10 @@ Xdrv_p2e   P2EB    VSS VSS VDD VDD P2E     sky130_fd_sc_hd__inv_1      $ pin and
 * LATCH falls on early1, a stage ahead of P1, and rises on the delayed P1
 * that also starts P2.
 Xlc        early1 gap1 PD VSS VSS VDD VDD latchn sky130_fd_sc_hd__nor3_1
-Xdrv_latb  latchn  VSS VSS VDD VDD LATCHB  sky130_fd_sc_hd__inv_2      $ 50 fF and LATCH's driver
-Xdrv_latch LATCHB  VSS VSS VDD VDD LATCH   sky130_fd_sc_hd__inv_4      $ 100 fF, 0.41 ns rise
+XMdrv_latbn  LATCHB  latchn  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 mult=2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ 50 fF and LATCH's driver; 2 fingers as inv_2
+XMdrv_latbp  LATCHB  latchn  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XMdrv_latbn
+XMdrv_latn   LATCH   LATCHB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88   $ 100 fF, 0.41 ns rise; 4 fingers as inv_4
+XMdrv_latp   LATCH   LATCHB  VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as XMdrv_latn
 
 * ------------------------------------------------------------------------------
 * INIT counter

@@ -232,7 +232,7 @@ budget per run.
      - 716 s
      - 723 s
      - 8 min
-     - two PD releases, 12 edges each
+     - two PD releases, 10 edges each since commit after dd6464f (12 in that run)
    * - supply
      - 492 s
      - 504 s
