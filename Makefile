@@ -8,7 +8,7 @@ BUILD  := build
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all logic layout pictures gmid test staircase crossings signoff clean
+.PHONY: all logic layout pictures gmid test logic-bench staircase crossings signoff clean
 
 all: logic layout
 
@@ -47,6 +47,9 @@ gmid:
 # ------------------------------------------------------------------------------
 test:
 	$(PYTHON) -m pytest -q tests
+
+logic-bench:
+	sh logic/tb/run.sh
 
 staircase: logic layout
 	signoff sim signoff/mountfold.toml staircase --corner tt
