@@ -8,7 +8,7 @@ BUILD  := build
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all logic layout pictures gmid test logic-bench staircase crossings signoff clean
+.PHONY: all logic layout pictures gmid test logic-bench flow staircase crossings signoff clean
 
 all: logic layout
 
@@ -17,6 +17,12 @@ logic: $(BUILD)/logic/mountfold_logic.vvp
 $(BUILD)/logic/mountfold_logic.vvp: logic/mountfold_logic.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s mountfold_logic_cosim -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Logic through the OpenROAD flow
+# ------------------------------------------------------------------------------
+flow:
+	bash flow/run.sh
 
 # ------------------------------------------------------------------------------
 # Layout
