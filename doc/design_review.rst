@@ -329,3 +329,33 @@ design as it stands.
        the ladder's too. INIT now only ties CMFB to VBP, and PD holds both at
        VDD, so no reference pin is involved.
      - power at fast_hot
+
+5 Review of the logic's bench
+=============================
+
+The logic's testbench read the kit's Liberty for its recovery window and
+found one case in the plan's READY rule. It is recorded here, unfixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - The plan gives READY on the 9th edge when PD falls within a
+       flip-flop's recovery time of an edge. At 0.5 ns edges the
+       sky130_fd_sc_hd__dfrtp_1 table in the ss 100 C 1.60 V Liberty gives a
+       recovery of about -0.45 ns and a removal of about 0.92 ns, so a
+       synchroniser flip-flop can still take an edge that PD falls up to
+       0.45 ns after. READY can then rise on the 7th edge after PD falls,
+       7 periods less up to 1 ns later.
+     - None yet. The wake-up bench shows every residue settled by the 6th
+       edge at every corner (two edges ahead of READY), so a READY one edge
+       early still comes after a settled residue. The RTL bench has no
+       recovery or removal time and checks the 8th edge outside the window,
+       either the 8th or the 9th inside it. A gate-level run of the routed
+       logic with the kit's timing checks would settle the rule.
+     - logic_bench (RTL only), wakeup

@@ -1,0 +1,316 @@
+===================
+mountfold datasheet
+===================
+
+1 Design
+========
+
+mountfold is the 3-bit first stage of a 10-bit, 10 MS/s pipelined ADC, a
+SKY130 hard macro for the readout of a CMOS image sensor. It samples a
+differential input of 1.0 V peak-to-peak about 0.9 V on eight unit
+capacitors per side, resolves it with eight comparators into a count of 0
+to 8, and amplifies the residue 4(Vin - Vdac) into the next stage, a copy
+of itself. The comparators' thresholds sit at 7/8 of the reference, so the
+residue stays within half the reference and a gain-boosted telescopic OTA
+with a switched-capacitor common-mode loop can run from 1.7 V. Every
+mid-rail switch is an NMOS whose gate a bootstrap cell lifts to its level
+plus VDD, so no switch depends on the threshold voltages near mid-rail at
+the slow corner. A counter raises READY after a fixed number of clocks once
+PD falls, so the sensor's logic can sleep the stage between frames.
+
+The block diagram shows the signal path and the cells.
+
+::
+
+    INP,INN --50R--> bootstrap --> unit_switches --> capacitor_array --> ota --> RESP,RESN --> next stage
+                         |              ^    ^        (8 units + Cf      ^   ^
+                         |       D, DB  |    VREFP,    per side)     ota_switches (bootstrapped)
+                         |              |    VREFN                       |   VCM (ladder midpoint)
+                         +--> comparator x8 <-- ladder <-- VREFP_LADDER,     Vcmi, biases <-- bias <-- PD
+                                   |                       VREFN_LADDER
+                                   +--> logic (SystemVerilog) --> CODE[3:0], READY
+    CLK, PD --> phases --> P1, P1E, P2, P2E, LATCH, INIT to the cells
+
+The transfer is set by the comparators' count k. Comparator k trips at
+(2k - 9) x 62.5 mV, the DAC level is (k - 4) x 125 mV, and Cf is two units,
+so the gain is 4. The plot shows the residue and its error at the sixteen
+staircase points at each corner.
+
+.. image:: residue_transfer.png
+
+2 Pins
+======
+
+The macro has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.7 to 1.9 V
+   * - INP, INN
+     - analog in
+     - 0.9 V +/- 0.25 V each side
+   * - VREFP, VREFN
+     - analog in
+     - 1.15 V and 0.65 V for the DAC's unit switches only
+   * - VREFP_LADDER, VREFN_LADDER
+     - analog in
+     - the same voltages for the comparator ladder alone, so that its 20 uA
+       stays off the DAC's reference path
+   * - CLK
+     - digital in
+     - 10 MHz, 50% duty; high is sampling, low is amplification
+   * - PD
+     - digital in
+     - high powers the stage down; asynchronous; must be high while VDD ramps
+   * - RESP, RESN
+     - analog out
+     - residue about 0.9 V, into the next stage
+   * - CODE[3:0]
+     - digital out
+     - 0 to 8, the count of comparators high, registered on CLK rising,
+       one cycle after its sample
+   * - READY
+     - digital out
+     - high from the 8th CLK rising edge after PD falls
+
+3 Operating conditions
+======================
+
+Every figure in this datasheet was simulated under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Value
+   * - Corners
+     - tt (1.8 V, 27 C), slow_cold (ss, res and cap high, 1.7 V, -20 C),
+       fast_hot (ff, res and cap low, 1.9 V, 70 C)
+   * - Input
+     - 1.0 V peak-to-peak differential full scale about 0.9 V, from 50 ohm per
+       side
+   * - References
+     - VREFP 1.15 V and VREFN 0.65 V, from 10 ohm per pin, separate sources
+       for the ladder pins
+   * - Clock
+     - 10 MHz, 50% duty, 0.5 ns edges, from 50 ohm
+   * - Load
+     - the next stage's sampling network built from this stage's cells
+       (units, unit switches, bootstraps, comparator inputs), on this
+       stage's phases swapped
+
+4 Electrical characteristics
+============================
+
+The table gives every row of the specification at the three corners. The
+OTA and the capacitor array are simulated extracted from their layouts in
+every stage bench, and the other cells as schematic with junction areas on
+every device. Figures come from `signoff run signoff/mountfold.toml` of
+commit f8db3dc on 8 cores; the logic and flow rows from `signoff sim` of
+commit 109f2dd. Threshold errors are the worst of 30 fixed mismatch seeds
+at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 16 11 11 11 24
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - residue_error (mV)
+     - at most 2
+     - 0.079
+     - 0.192
+     - 0.110
+     - extracted core
+   * - function_every_corner (points)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+   * - ota_gain (dB)
+     - at least 75
+     - 89.1
+     - 93.4
+     - 81.5
+     - extracted OTA
+   * - loop_phase_margin (deg)
+     - at least 60
+     - 88.1
+     - 89.0
+     - 87.0
+     - extracted core
+   * - loop unity-gain frequency (MHz)
+     - none
+     - 35.2
+     - 29.5
+     - 41.5
+     - extracted core
+   * - cm_loop_phase_margin (deg)
+     - at least 45
+     - 59.6
+     - 58.1
+     - 61.4
+     - extracted OTA
+   * - booster_phase_margin (deg)
+     - at least 45
+     - 64.8
+     - 64.9
+     - 65.9
+     - extracted OTA
+   * - threshold_error (mV)
+     - at most 25
+     - 10.5
+     - 9.5
+     - 11.5
+     - schematic, 30 seeds
+   * - supply_rejection (dB)
+     - at least 45
+     - 77.9
+     - 79.3
+     - 79.9
+     - extracted core
+   * - supply_rejection_mismatch (dB, stretch)
+     - at least 40
+     - 55.1
+     -
+     -
+     - extracted core, 5 seeds
+   * - wake_up (clocks)
+     - at most 8
+     - 6
+     - 5
+     - 6
+     - extracted core
+   * - ready_no_earlier (clocks)
+     - at least 0
+     - 2
+     - 3
+     - 2
+     - extracted core
+   * - bias_start_up (ns)
+     - at most 300
+     - 150
+     - 259
+     - 113
+     - schematic
+   * - active_power (mW)
+     - at most 7
+     - 2.61
+     -
+     -
+     - extracted core
+   * - power_down_current (uA)
+     - at most 2
+     -
+     -
+     - 0.54
+     - extracted core
+   * - logic_bench, logic_reset (failures)
+     - 0
+     - 0, 0
+     -
+     -
+     - RTL in Icarus
+   * - flow_violations, setup and hold slack
+     - 0, at least 0 ns
+     - 0, 4.39 ns, 0.156 ns
+     -
+     -
+     - routed logic, slow and fast Liberty
+
+5 Phases and timing
+===================
+
+The phase generator turns CLK into two non-overlapping phases with early
+copies, and drives them from inverters of 2 to 16 fingers. The table lists
+each phase and its role.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Phase
+     - Role
+   * - P1
+     - CLK high less the gap: bottom plates track the input, OTA outputs
+       shorted, Cf reset, comparator outputs cleared
+   * - P1E
+     - falls 0.5 ns ahead of P1; its fall is the sampling instant
+   * - LATCH
+     - comparator strobe, 1 ns after P1 falls
+   * - P2
+     - CLK low less the gap: units to the references by D and DB, OTA
+       amplifies, comparators auto-zero on their ladder taps
+   * - P2E
+     - falls 0.5 ns ahead of P2; the next stage's sampling instant
+   * - INIT
+     - holds the CMFB capacitors across VCM from PD until the 4th CLK edge
+
+The residue settles within the amplification phase with a time constant of
+about 4.5 ns at tt. The plot shows the last staircase point's residue and
+its error against 4(Vin - Vdac) over its P2 at tt.
+
+.. image:: settling.png
+
+6 Wake-up and READY
+===================
+
+PD is asynchronous. Once it falls, the bias starts within 300 ns, INIT holds
+the common-mode loop until the 4th clock edge, and every residue from the 6th
+edge on (5th at slow_cold) is within 2 mV. READY rises on the 8th CLK rising
+edge, or the 9th when PD falls within a flip-flop's recovery time of an edge,
+and stays high. The kit's Liberty gives the synchroniser's flip-flop a
+negative recovery time at these edge rates, so it can also take an edge that
+PD falls up to about 0.45 ns after, and READY then comes one edge earlier.
+The residue is settled by then at every corner. The wake-up bench starts from a long power-down and releases
+PD both mid-P1 and 1 ns before an edge. The plot shows the residue error at
+each edge after PD falls.
+
+.. image:: wakeup.png
+
+7 Power modes
+=============
+
+While converting at 10 MS/s the stage draws 2.61 mW at tt from VDD and both
+references. With PD high and the clock held, it draws 0.54 uA at fast_hot:
+PD opens the ladder and every bias path, shorts the CMFB capacitors and
+clears every latch. The logic's leakage is not in this figure because the
+logic runs in Icarus in the benches.
+
+8 Comparators
+=============
+
+Each comparator samples the input on capacitors, auto-zeroes its
+preamplifier on its ladder tap in P2 and decides on LATCH. The plot shows
+every comparator's trip error over 30 mismatch seeds at each corner.
+
+.. image:: thresholds.png
+
+9 Drawn core
+============
+
+The OTA and the capacitor array are drawn with gdstk scripts and pass
+DRC in KLayout and Magic and LVS in netgen in their own sign-off
+configurations. The OTA covers 8113 um2. Its matched pairs share
+diffusion islands with their fingers interdigitated and a dummy gate at each
+end. The capacitor array covers 9240 um2: a common centroid of 4 x 5
+capacitors (the sixteen units and the four halves of Cf) inside a ring of 22
+dummies, with shielded summing nodes. Its worst extracted unit lies 0.0054%
+from the mean of the sixteen, and each Cf within 0.0003% of two units.
+
+.. image:: ota.png
+
+.. image:: capacitor_array.png
