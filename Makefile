@@ -8,7 +8,7 @@ BUILD  := build
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all logic layout pictures gmid test logic-bench flow staircase crossings signoff clean
+.PHONY: all logic layout pictures gmid test logic-bench flow staircase model crossings signoff clean
 
 all: logic layout
 
@@ -59,6 +59,12 @@ logic-bench:
 
 staircase: logic layout
 	signoff sim signoff/mountfold.toml staircase --corner tt
+
+# The error model at the three corners, each bench with its own staircase
+model: logic layout
+	for corner in tt slow_cold fast_hot; do \
+	    signoff sim signoff/mountfold.toml model --corner $$corner --out $(BUILD)/model/$$corner; \
+	done
 
 # Crossings of the ranges outside CI: slow devices hot, fast devices cold, and
 # fast devices hot at the low supply. Results are recorded in the design notes.

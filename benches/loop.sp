@@ -198,6 +198,12 @@ let diff_margin = 180 + diff_phase
 let loop_unity_mhz = diff_unity / 1e6
 set diff_pm = $&diff_margin
 set diff_mhz = $&loop_unity_mhz
+* feedback factor at 1 MHz and loop gain at 1 kHz, for the error model
+let feedback = mag((v(SUMP) - v(SUMN)) / (v(OUTP) - v(OUTN)))
+meas ac beta_1meg find feedback at=1e6
+let loop_gain_low = magnitude[0]
+set beta = $&beta_1meg
+set loop_gain_low = $&loop_gain_low
 alter rinjp = 1e12
 alter rinjn = 1e12
 alter lbrkp = 1e-9
@@ -273,6 +279,8 @@ echo "CMFB unity $cm2_hz Hz in P2 and $cm1_hz Hz in P1, margins $cm2_pm and $cm1
 echo "boosters unity $boostn_hz Hz and $boostp_hz Hz, margins $boostn_pm and $boostp_pm deg"
 echo "loop_unity_mhz = $diff_mhz"
 echo "phase_margin_deg = $diff_pm"
+echo "feedback_factor = $beta"
+echo "loop_gain_db = $loop_gain_low"
 echo "cm_phase_margin_deg = $&cm_worst"
 echo "booster_phase_margin_deg = $&booster_worst"
 .endc

@@ -4,7 +4,8 @@
 # ==============================================================================
 # Generated PNGs: doc/residue_transfer.png, doc/settling.png, doc/wakeup.png,
 # doc/thresholds.png and doc/spectrum.png are written by this script from the
-# run folders of `signoff run signoff/mountfold.toml` (build/signoff/mountfold/spec).
+# run folders of `signoff run signoff/mountfold.toml`, the spectrum from the
+# model bench's converter record.
 
 import argparse
 import re
@@ -12,6 +13,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -159,6 +161,35 @@ def threshold_spread(spec, out, run):
 
 
 # ------------------------------------------------------------------------------
+# Model spectrum
+# ------------------------------------------------------------------------------
+def read_codes(path):
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# cycles "):
+        raise MeasureError(f"{path}: no cycles line")
+    return int(lines[0].split()[2]), np.array([int(line) for line in lines[1:]], dtype=float)
+
+
+def spectrum(spec, out, run):
+    sys.path.insert(0, str(ROOT / "model"))
+    from stage import sndr_db
+
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner, (_, colour) in CORNERS.items():
+        cycles, codes = read_codes(folder(spec, "model", corner) / "model_codes.txt")
+        power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+        power_db = 10 * np.log10(np.maximum(power / power[cycles], 1e-20))
+        frequency = np.arange(len(power)) * 10.0 / len(codes)
+        axis.plot(frequency, power_db, linewidth=0.5, color=colour,
+                  label=f"{corner}, SNDR {sndr_db(codes, cycles):.1f} dB")
+    axis.set_xlabel("frequency (MHz), 10 MS/s")
+    axis.set_ylabel("power relative to the signal (dB)")
+    axis.set_ylim(-140, 5)
+    axis.legend(fontsize=7)
+    save(figure, out / "spectrum.png", run)
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 def main():
@@ -171,6 +202,7 @@ def main():
     settling(arguments.spec, arguments.out, arguments.run)
     wakeup(arguments.spec, arguments.out, arguments.run)
     threshold_spread(arguments.spec, arguments.out, arguments.run)
+    spectrum(arguments.spec, arguments.out, arguments.run)
 
 
 if __name__ == "__main__":
