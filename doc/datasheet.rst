@@ -113,10 +113,10 @@ Every figure in this datasheet was simulated under the conditions below.
 The table gives every row of the specification at the three corners. The
 OTA and the capacitor array are simulated extracted from their layouts in
 every stage bench, and the other cells as schematic with junction areas on
-every device. Figures come from `signoff run signoff/mountfold.toml` of
-commit f8db3dc on 8 cores; the logic and flow rows from `signoff sim` of
-commit 109f2dd. Threshold errors are the worst of 30 fixed mismatch seeds
-at each corner.
+every device. Figures come from `.ci/run` on a clean clone of commit
+cce0af7 on 8 cores, which ended SIGNOFF PASS. Threshold errors are the
+worst of 30 fixed mismatch seeds at each corner. Every plot in this
+datasheet is drawn by doc/plots.py from the records of that run.
 
 .. list-table::
    :header-rows: 1
@@ -218,6 +218,18 @@ at each corner.
      -
      - 0.54
      - extracted core
+   * - model_agreement (mV)
+     - at most 0.5
+     - 0.021
+     - 0.105
+     - 0.035
+     - model against extracted core
+   * - model_sndr (dB, stretch)
+     - at least 58
+     - 59.6
+     - 60.0
+     - 58.9
+     - model, noise a .noise estimate
    * - logic_bench, logic_reset (failures)
      - 0
      - 0, 0
@@ -230,6 +242,12 @@ at each corner.
      -
      -
      - routed logic, slow and fast Liberty
+
+Each comparator samples the input on capacitors, auto-zeroes its
+preamplifier on its ladder tap in P2 and decides on LATCH. The plot shows
+every comparator's trip error over the 30 mismatch seeds at each corner.
+
+.. image:: thresholds.png
 
 5 Phases and timing
 ===================
@@ -290,14 +308,65 @@ PD opens the ladder and every bias path, shorts the CMFB capacitors and
 clears every latch. The logic's leakage is not in this figure because the
 logic runs in Icarus in the benches.
 
-8 Comparators
-=============
+8 Error model and noise
+=======================
 
-Each comparator samples the input on capacitors, auto-zeroes its
-preamplifier on its ladder tap in P2 and decides on LATCH. The plot shows
-every comparator's trip error over 30 mismatch seeds at each corner.
+The error model in model/ computes the residue of each sample from the
+stage's own figures at the corner: the eight extracted units and Cf of each
+side, the loop's static gain (the OTA's DC gain times the loop's feedback
+factor), a two-pole settling error from the loop's unity-gain frequency and
+phase margin over the 44 ns left of P2, the comparators' trip points, and
+the sampled noise. An ideal back end resolves the residue to the remaining
+7 bits, so the model gives the 10-bit converter's code. Its bench simulates
+each of these figures at the corner and its own 16-point staircase on
+transistors, and compares the two residue errors point by point.
 
-.. image:: thresholds.png
+The noise is an estimate from .noise, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The sampled part is the
+charge frozen on the summing nodes by the top-plate switches in P1, and the
+amplified part the output noise in P2 with the next-stage load, both
+integrated from 1 kHz to 100 GHz and referred to the input. The table gives
+the model's figures at each corner in the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - model_agreement (mV, at most 0.5)
+     - 0.021
+     - 0.105
+     - 0.035
+   * - model_sndr (dB, stretch, at least 58)
+     - 59.6
+     - 60.0
+     - 58.9
+   * - SNDR with MIM mismatch, 5 seeds (dB)
+     - 59.4 to 59.6
+     - 59.8 to 60.0
+     - 58.7 to 58.9
+   * - noise, .noise estimate, input-referred (uV rms)
+     - 173
+     - 142
+     - 224
+   * - static loop gain used (dB)
+     - 74.4
+     - 78.8
+     - 66.7
+   * - settling left at the end of P2 (ppm)
+     - 43
+     - 255
+     - 5.5
+
+The SNDR is that of a coherent sine of 819 periods in 8192 samples near
+1 MHz at -1 dBFS. The noise estimate sits above the plan's 0.16 mV, mostly
+from the OTA's flicker noise below 1 MHz, so fast_hot is the worst corner.
+The spectrum is the model's output at each corner.
+
+.. image:: spectrum.png
 
 9 Drawn core
 ============
@@ -314,3 +383,17 @@ from the mean of the sixteen, and each Cf within 0.0003% of two units.
 .. image:: ota.png
 
 .. image:: capacitor_array.png
+
+10 Logic
+========
+
+The logic registers the comparators' outputs on CLK rising, counts the ones
+(a swapped pair leaves the count unchanged) and drives CODE one cycle later.
+PD resets it asynchronously through a two-flip-flop synchroniser, and READY
+rises on the 8th edge. Its testbench checks every thermometer code with one
+and two bubbles and 117 PD releases over the clock period against a
+reference model, and its reset test starts with every register unknown.
+Through the kit's stock OpenROAD flow on sky130hd it takes 85 cells and
+822 um2, routes with no violation, and keeps 4.39 ns of setup slack (the
+5 ns bound on PD's path to the resets) and 0.156 ns of hold slack over the
+ss 100 C 1.60 V and ff -40 C 1.95 V Liberty with a 5% derate.

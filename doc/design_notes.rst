@@ -201,15 +201,43 @@ Figures are schematic, from the run named beside them.
        OTA's 63 plus the PMOS boosters' tails after the OTA grew.
      - The bench's load was sized for the 446 uA OTA.
      - 69 copies. Start-up stays 150, 259 and 113 ns.
+   * - The whole-stage staircase spent 44 s of its 335 s at tt expanding
+       subcircuits before the transient began, and each run held 1 GB.
+     - Every kit transistor is a subcircuit whose 45 model bins are copied
+       for each instance, about 1 MB each, and the expansion time grows
+       faster than the instance count (1.0 s for 200 nfets, 7.4 s for 800).
+       The phase drivers were kit inverter cells of 8 to 32 devices each.
+     - Each driver is one NMOS and one PMOS with the kit cell's fingers as
+       m (and mult), with junction areas: 120 fewer instances, staircase
+       316 s at tt against 377 s, residue 0.0794 against 0.0789 mV.
+   * - A unit of the drawn array made 1% large (35 nm more on each side of
+       BP5) left the model's SNDR at 58.85 dB at tt, above the 58 dB stretch
+       row, so it could not serve as the planted fault that moves a model
+       figure. The transistors' residue error rose to 1.326 mV, the model's
+       to 1.327 mV.
+     - One unit 1% off moves the residue by about 1.3 mV at the codes that
+       switch it, which costs under 1 dB of SNDR. From the model alone about
+       1.25% is needed at fast_hot and 1.6% at tt.
+     - The planted fault shortens the NMOS boosters' reference resistor to a
+       tenth. ota_gain fails (47.4 dB at tt) and the model's figures move
+       with it (loop gain 32.7 dB, SNDR 20.7 dB, `signoff sim` of the
+       patched copy at tt).
+   * - The same 1% unit made the array's own match bench stop ("MIM devices
+       of 2 sizes, where every unit is one size"), which signoff counts as a
+       crash and not as a catch.
+     - array_match.py reads one MIM size to turn the extracted devices into
+       capacitance.
+     - Not mended, so a unit drawn to another size shows there as a failed
+       run, not as a deviation. Whether LVS flags it was not checked.
 
 2 Simulation time
 =================
 
 Every bench runs one ngspice thread, so a run's duration in a whole CI run,
 where signoff keeps one run on each core, stands for its CPU time. The
-table gives the seconds of each run in the CI run of commit 584ad61 on 8
-cores (run.sp to the last line of run.log), against the architecture's
-budget per run.
+table gives the seconds of each run in the CI run of commit cce0af7 on 8
+cores (run.sp to the last line of run.log, and the command's own log for the
+command benches), against the architecture's budget per run.
 
 .. list-table::
    :header-rows: 1
@@ -222,42 +250,53 @@ budget per run.
      - Budget
      - Note
    * - staircase
-     - 633 s
-     - 652 s
-     - 626 s
+     - 420 s
+     - 434 s
+     - 404 s
      - 8 min
      - 24 cycles to READY and the 16 points, with the next-stage load
+   * - model
+     - 399 s
+     - 435 s
+     - 383 s
+     - 9 min
+     - gain, loop, nominal thresholds, .noise and its own staircase
    * - wakeup
-     - 692 s
-     - 716 s
-     - 723 s
+     - 301 s
+     - 316 s
+     - 322 s
      - 8 min
-     - two PD releases, 10 edges each since commit after dd6464f (12 in that run)
+     - two PD releases, 10 edges each
    * - supply
-     - 492 s
-     - 504 s
-     - 469 s
+     - 265 s
+     - 275 s
+     - 271 s
      - 6 min
-     - 17 cycles; each of the five mismatch samples at tt about 497 s
+     - 17 cycles; the five mismatch samples at tt 253 s on average
    * - power
-     - 263 s
+     - 142 s
      -
-     - 263 s
+     - 145 s
      - 4 min
      - 6 converting cycles, then 4.8 us of PD
    * - thresholds
-     - 30 samples
-     - 30 samples
-     - 30 samples
+     - 27 s
+     - 29 s
+     - 25 s
      - 40 s
-     - 51 s a sample on average at reltol 3e-4, which the bench uses; 34 to
-       38 s at the default reltol
+     - average of 30 samples at reltol 3e-4; 36 to 39 s at most
    * - ota, loop, startup
-     - 44, 34, 10 s
-     - 65, 89, 10 s
-     - 41, 35, 9 s
+     - 17, 20, 4 s
+     - 34, 49, 5 s
+     - 18, 11, 4 s
      - 1 min each
      - within
+   * - flow, logic
+     - 82 s, under 1 s
+     -
+     -
+     - 10 min
+     - the flow on 2 threads
    * - phases, bootstrap, switches
      -
      -
@@ -265,20 +304,36 @@ budget per run.
      - none
      - not run by signoff run, as no row reads them
 
-The loop bench changed after that run (P1 loop first, more DC iterations),
-and its runs in the CI of eee17ee were again under 90 s. The runs of that CI
-summed to 224 minutes, thresholds 76, supply 66, wakeup
-36 and staircase 32, over the 200 allowed. The whole `.ci/run` took 32.1
-minutes on 8 cores and 219 minutes of CPU (user and system).
-That run also failed the three loop rows at slow_cold, whose P1 operating
-point did not converge, which the loop bench now mends (Section 1).
-The CI run of commit eee17ee, with the thresholds bench at the default
-reltol, took 28.5 minutes and 195 minutes of CPU and ended SIGNOFF OPEN with
-every built row met. Its thresholds moved two slow_cold seeds by 10 mV
-against the run before (16.5 against 6.5 mV and 13.5 against 3.5 mV), so
-the bench went back to reltol 3e-4, and CI is again near 32 minutes and
-219 minutes of CPU. This miss of the 30-minute and 200-minute aims is
-open.
+The runs summed to 141 minutes. The whole `.ci/run` took 19.8 minutes on 8
+cores and 144 minutes of CPU (user and system), within the 30 and 200
+allowed, and ended SIGNOFF PASS for every configuration.
+
+The table records each attempt on the CI time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 50 45
+
+   * - #
+     - Change
+     - Result
+   * - 1
+     - KLU in every run, the supply bench on one stage, thresholds on real
+       phases and bias at the default reltol (commit eee17ee).
+     - 28.5 minutes and 195 minutes of CPU, but two slow_cold threshold
+       seeds moved by 10 mV with the time step.
+   * - 2
+     - Thresholds back at reltol 3e-4 (commit 584ad61, then dd6464f).
+     - 32.1 minutes and 219 minutes of CPU; 31.8 minutes in the CI of
+       dd6464f.
+   * - 3
+     - Phase drivers as single multiplied devices instead of kit inverter
+       cells (120 fewer instances, Section 1), wake-up bench on 10 edges
+       after each PD release instead of 12 (commit f8db3dc). Then the
+       model, logic and flow benches were added (commit cce0af7).
+     - 19.8 minutes and 144 minutes of CPU with every bench of the
+       specification, the model's three runs included. A run of the staircase
+       alone went from 377 to 316 s at tt on a quiet machine.
 
 3 Corners
 =========
@@ -361,3 +416,25 @@ crossing meets the rows.
    * - ff, 70 C, 1.7 V
      - 0.138 mV (0), in-circuit gain 80.9 dB
      - 6 clocks (2)
+
+5 Error model
+=============
+
+The model met model_agreement at its first full runs at every corner. Its
+largest differences against the transistors sit at slow_cold, where it reads
+about half the transistors' residue error (about 0.09 against 0.19 mV at
+the worst point). The model's settling starts the output from zero, while
+in the stage it starts from the next stage's units holding their last DAC
+levels, a larger step; this was not tested.
+
+The sampled noise, a .noise estimate, is 173, 142 and 224 uV rms
+input-referred at tt, slow_cold and fast_hot, above the plan's 0.16 mV. At
+tt about 0.25 mV of the 0.51 mV of output noise in P2 is the OTA's flicker
+noise between 1 kHz and 1 MHz. The model's SNDR is therefore lowest at
+fast_hot (58.9 dB against the 58 dB stretch row), and the OTA's input pair
+is where more margin would come from.
+
+Every thresholds run prints "doAnalyses: Too many iterations without
+convergence" at its first stop (70 ns) and then continues, while the later
+stops report a pause. Neither the thresholds bench nor the model's bench
+treats it as a failure, and its cause was not investigated.
