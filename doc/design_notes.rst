@@ -396,9 +396,9 @@ were set.
 `make crossings` runs the staircase and wake-up benches outside CI where the
 specification's ranges cross: slow devices at 70 C on 1.7 V, fast devices at
 -20 C on 1.9 V, and fast devices at 70 C on 1.7 V. The table gives the
-figures of `signoff sim ... --at` runs, the staircase at commit 637ab4a and
-the wake-up at eee17ee, with the drawn OTA and array extracted. Every
-crossing meets the rows.
+figures of `signoff sim ... --at` runs at commit e21fd6a, after the phase
+drivers changed, with the drawn OTA and array extracted. Every crossing
+meets the rows.
 
 .. list-table::
    :header-rows: 1
@@ -408,10 +408,10 @@ crossing meets the rows.
      - staircase residue error (code errors)
      - wake-up clocks (READY margin)
    * - ss, 70 C, 1.7 V
-     - 0.240 mV (0), in-circuit gain 74.5 dB
+     - 0.242 mV (0), in-circuit gain 74.5 dB
      - 6 clocks (2)
    * - ff, -20 C, 1.9 V
-     - 0.068 mV (0), in-circuit gain 83.5 dB
+     - 0.072 mV (0), in-circuit gain 83.5 dB
      - 5 clocks (3)
    * - ff, 70 C, 1.7 V
      - 0.138 mV (0), in-circuit gain 80.9 dB
