@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 CELL = "capacitor_array"
@@ -186,11 +187,13 @@ def main():
         return 2
     try:
         netlist = read_netlist(netlist_path.read_text())
-        sizes = {(width, length) for _, _, width, length, _ in netlist[1]}
-        if len(sizes) != 1:
-            raise MatchError(f"MIM devices of {len(sizes)} sizes, where every unit is one size")
-        unit = mim_value(header, folder, *sizes.pop())
-        total = capacitances(netlist, lambda width, length: unit)
+        drawn = Counter((width, length) for _, _, width, length, _ in netlist[1])
+        if not drawn:
+            raise MatchError("no MIM device in the array")
+        # a unit drawn to another size gets its own value, so it reads as a deviation
+        values = {size: mim_value(header, folder, *size) for size in drawn}
+        unit = values[drawn.most_common(1)[0][0]]
+        total = capacitances(netlist, lambda width, length: values[(width, length)])
         for name, value in figures(total, unit).items():
             print(f"{name} = {value:.6g}")
     except (OSError, MatchError) as problem:

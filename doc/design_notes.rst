@@ -227,8 +227,9 @@ Figures are schematic, from the run named beside them.
        crash and not as a catch.
      - array_match.py reads one MIM size to turn the extracted devices into
        capacitance.
-     - Not mended, so a unit drawn to another size shows there as a failed
-       run, not as a deviation. Whether LVS flags it was not checked.
+     - array_match.py reads one MIM value for each drawn size, so the same
+       unit now reads 0.93% from the mean at tt and fails unit_match, which
+       a planted fault in the array's configuration checks.
 
 2 Simulation time
 =================

@@ -136,6 +136,19 @@ def test_command(tmp_path):
     assert float(printed["unit_deviation_pct"]) == pytest.approx(100 * (mim + 4.05 - mean) / mean, rel=1e-4)
 
 
+def test_command_unit_drawn_larger(tmp_path):
+    done = run(CASES / "array_unit_large.spice", tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    mim = 2 * 6.92 * 6.92
+    larger = 2 * 6.955 * 6.955 - mim
+    mean = mim + 4 + (0.05 + larger) / 16
+    worst = mim + 4 + larger
+    assert float(printed["unit_deviation_pct"]) == pytest.approx(100 * (worst - mean) / mean, rel=1e-4)
+    # wiring is read against the size that most units are drawn to
+    assert float(printed["unit_wiring_ff"]) == pytest.approx(4 + (0.05 + larger) / 16, rel=1e-4)
+
+
 def test_command_fails_on_garbled_netlist(tmp_path):
     done = run(CASES / "array_garbled.spice", tmp_path)
     assert done.returncode != 0

@@ -68,9 +68,12 @@ worst extracted unit 0.0054% from the mean of sixteen, Cf within 0.0003% of
 two units). The loop's unity-gain frequency with the real next-stage load is
 35.2, 29.5 and 41.5 MHz. The model's SNDR with the units' MIM mismatch
 drawn for five seeds is 59.4 to 59.6, 59.8 to 60.0 and 58.7 to 58.9 dB.
-Four planted faults are caught: a short booster reference (ota_gain), a
-start-up pull-up on the wrong node (bias_start_up), READY one edge early
-(logic_bench) and a missing via in the array (lvs).
+The planted faults are caught: a short booster reference (ota_gain), a
+start-up pull-up on the wrong node (bias_start_up) and READY one edge early
+(logic_bench) in the stage's configuration, and a missing via (lvs) and a
+unit drawn 1% large (unit_match) in the array's. The last was added after
+that run, with the array's match bench reading each drawn size's own MIM
+value; it lowers the model's SNDR at tt from 59.6 to 58.85 dB.
 
 ## 2 Pins
 
