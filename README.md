@@ -73,7 +73,8 @@ start-up pull-up on the wrong node (bias_start_up) and READY one edge early
 (logic_bench) in the stage's configuration, and a missing via (lvs) and a
 unit drawn 1% large (unit_match) in the array's. The last was added after
 that run, with the array's match bench reading each drawn size's own MIM
-value; it lowers the model's SNDR at tt from 59.6 to 58.85 dB.
+value; it lowers the model's SNDR at tt from 59.6 to 58.85 dB (`signoff sim`
+of the model bench on a patched copy).
 
 ## 2 Pins
 
