@@ -178,6 +178,18 @@ print farads
     return value
 
 
+def mim_values(netlist, header, folder):
+    """Each drawn MIM size's value at the corner, and the size most devices share.
+
+    A unit drawn to another size gets its own value, so it reads as a deviation.
+    """
+    drawn = Counter((width, length) for _, _, width, length, _ in netlist[1])
+    if not drawn:
+        raise MatchError("no MIM device in the array")
+    values = {size: mim_value(header, folder, *size) for size in drawn}
+    return values, drawn.most_common(1)[0][0]
+
+
 def main():
     try:
         netlist_path, header = Path(os.environ["SIGNOFF_NETLIST"]), os.environ["SIGNOFF_HEADER"]
@@ -187,12 +199,8 @@ def main():
         return 2
     try:
         netlist = read_netlist(netlist_path.read_text())
-        drawn = Counter((width, length) for _, _, width, length, _ in netlist[1])
-        if not drawn:
-            raise MatchError("no MIM device in the array")
-        # a unit drawn to another size gets its own value, so it reads as a deviation
-        values = {size: mim_value(header, folder, *size) for size in drawn}
-        unit = values[drawn.most_common(1)[0][0]]
+        values, common = mim_values(netlist, header, folder)
+        unit = values[common]
         total = capacitances(netlist, lambda width, length: values[(width, length)])
         for name, value in figures(total, unit).items():
             print(f"{name} = {value:.6g}")

@@ -253,8 +253,11 @@ every comparator's trip error over the 30 mismatch seeds at each corner.
 ===================
 
 The phase generator turns CLK into two non-overlapping phases with early
-copies, and drives them from inverters of 2 to 16 fingers. The table lists
-each phase and its role.
+copies, and drives them from inverters of 2 to 16 fingers. The gap between
+the phases is 1.5 ns at tt, 1.9 ns at slow_cold and 1.19 ns at fast_hot, and
+P1 rises in 0.32 ns at tt and 0.45 ns at slow_cold, from the phases bench
+on its load estimates (not run by CI). The table lists each phase and its
+role.
 
 .. list-table::
    :header-rows: 1
@@ -275,10 +278,11 @@ each phase and its role.
    * - P2E
      - falls 0.5 ns ahead of P2; the next stage's sampling instant
    * - INIT
-     - holds the CMFB capacitors across VCM from PD until the 4th CLK edge
+     - holds CMFB on VBP from PD until the 4th CLK rising edge
 
 The residue settles within the amplification phase with a time constant of
-about 4.5 ns at tt. The plot shows the last staircase point's residue and
+4.8 ns at tt, read by doc/plots.py from the error's decay between 15 and
+30 ns into the phase. The plot shows the last staircase point's residue and
 its error against 4(Vin - Vdac) over its P2 at tt.
 
 .. image:: settling.png

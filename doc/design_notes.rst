@@ -189,7 +189,8 @@ Figures are schematic, from the run named beside them.
        16.5 and 13.5 mV, against 6.5 and 3.5 mV at 3e-4 (CI runs of eee17ee
        and 584ad61).
      - Trip points move with the time step when the tolerance is loose.
-     - The thresholds bench stays at reltol 3e-4, at 51 s a run.
+     - The thresholds bench stays at reltol 3e-4, at 51 s a run then and
+       27 s in the CI run of cce0af7, after the phase-driver change below.
    * - The outputs' common mode fell 0.28 V at the start of every P2 and
        recovered over 30 ns at slow_cold.
      - The next stage's input bootstraps held their bottom plates at VSS
@@ -230,6 +231,21 @@ Figures are schematic, from the run named beside them.
      - array_match.py reads one MIM value for each drawn size, so the same
        unit now reads 0.93% from the mean at tt and fails unit_match, which
        a planted fault in the array's configuration checks.
+   * - The flow's synthesis stopped at the return statement of the ones
+       count.
+     - The flow's default Verilog reader does not take that SystemVerilog.
+     - The flow reads the logic with the built-in slang front end.
+   * - Detailed routing of the logic looped through all 64 iterations (about
+       19 CPU-minutes) and still left 2 violations.
+     - With the default 1 um core margin a met3 pin sat against the vias of
+       the last met4 supply stripe.
+     - A 4 um core margin; the route is clean in 2 iterations, and a cap of
+       20 iterations makes a route that can't converge fail quickly.
+   * - The first slacks of the routed logic had no wire delay.
+     - After extract_parasitics every driver was still without parasitics in
+       the timer.
+     - The slack script writes the SPEF and reads it back, and fails if any
+       net with loads is left without parasitics.
 
 2 Simulation time
 =================

@@ -8,7 +8,7 @@
 # model bench's converter record.
 
 import argparse
-import re
+import math
 import sys
 from pathlib import Path
 
@@ -24,11 +24,14 @@ from measure import MeasureError, column, crossings, difference, read_wrdata, sa
 from staircase import evaluate as staircase_figures, ideal_residue, levels, thresholds  # noqa: E402
 from wakeup import wake  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "model"))
+from bench import trip_errors  # noqa: E402
+from stage import sndr_db  # noqa: E402
+
 CORNERS = {"tt": (1.8, "tab:blue"), "slow_cold": (1.7, "tab:orange"), "fast_hot": (1.9, "tab:green")}
 VREF = 0.5
 DPI = 80
 SIZE = (6.4, 3.6)
-TRIP_LINE = re.compile(r"comparator (\d) trip error (-?[\d.]+(?:e[-+]?\d+)?) mV")
 
 
 def save(figure, path, run):
@@ -95,6 +98,13 @@ def settling(spec, out, run):
     final = ideal_residue(sample(time, stimulus, sampled), count, VREF)
     window = [(t, v) for t, v in zip(time, residue) if start <= t <= end]
 
+    # time constant from the error's decay against the value at the end of P2
+    settled = sample(time, residue, end)
+    early, late = start + 15e-9, start + 30e-9
+    tau = (late - early) / math.log(abs(sample(time, residue, early) - settled)
+                                    / abs(sample(time, residue, late) - settled))
+    print(f"settling time constant at tt: {tau * 1e9:.2f} ns")
+
     figure, (wave, error) = plt.subplots(1, 2, figsize=SIZE)
     wave.plot([(t - start) * 1e9 for t, _ in window], [v for _, v in window])
     wave.axhline(final, color="lightgray")
@@ -104,6 +114,7 @@ def settling(spec, out, run):
     error.axhline(2, color="red", linewidth=0.8)
     error.set_xlabel("time in the phase (ns)")
     error.set_ylabel("|residue - 4(Vin - Vdac)| (mV)")
+    error.set_title(f"time constant {tau * 1e9:.1f} ns", fontsize=8)
     save(figure, out / "settling.png", run)
 
 
@@ -131,17 +142,6 @@ def wakeup(spec, out, run):
 # ------------------------------------------------------------------------------
 # Thresholds over the mismatch seeds
 # ------------------------------------------------------------------------------
-def trip_errors(log):
-    found = {}
-    for line in log.read_text().splitlines():
-        match = TRIP_LINE.search(line)
-        if match:
-            found[int(match.group(1))] = float(match.group(2))
-    if sorted(found) != list(range(1, 9)):
-        raise MeasureError(f"{log}: trip errors of comparators {sorted(found)} only")
-    return [found[k] for k in range(1, 9)]
-
-
 def threshold_spread(spec, out, run):
     figure, axis = plt.subplots(figsize=SIZE)
     for offset, (corner, (_, colour)) in zip((-0.2, 0.0, 0.2), CORNERS.items()):
@@ -149,7 +149,7 @@ def threshold_spread(spec, out, run):
         if len(runs) != 30:
             raise MeasureError(f"{len(runs)} threshold samples at {corner}, 30 expected")
         for index, log in enumerate(runs):
-            errors = trip_errors(log)
+            errors = [error * 1e3 for error in trip_errors(log.read_text())]
             axis.plot([k + offset for k in range(1, 9)], errors, ".", color=colour,
                       label=corner if index == 0 else None)
     axis.axhline(25, color="red", linewidth=0.8)
@@ -171,9 +171,6 @@ def read_codes(path):
 
 
 def spectrum(spec, out, run):
-    sys.path.insert(0, str(ROOT / "model"))
-    from stage import sndr_db
-
     figure, axis = plt.subplots(figsize=SIZE)
     for corner, (_, colour) in CORNERS.items():
         cycles, codes = read_codes(folder(spec, "model", corner) / "model_codes.txt")

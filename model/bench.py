@@ -9,7 +9,6 @@ import re
 import resource
 import subprocess
 import sys
-from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -135,13 +134,11 @@ def array_capacitances(netlist_text, header, folder):
     """Each unit's and Cf's capacitance to its summing node, and one unit
     device's mismatch sigma, both in F."""
     netlist = array_match.read_netlist(netlist_text)
-    sizes = {(width, length) for _, _, width, length, _ in netlist[1]}
-    values = {size: array_match.mim_value(header, folder, *size) for size in sizes}
-    total = array_match.capacitances(netlist, lambda width, length: values[(width, length)])
+    values, (width, length) = array_match.mim_values(netlist, header, folder)
+    total = array_match.capacitances(netlist, lambda w, l: values[(w, l)])
 
     # effective area from one micron more on each side, so the kit's dw is
     # taken at the corner: C = Ca (w + dw)(l + dw)
-    width, length = Counter((w, l) for _, _, w, l, _ in netlist[1]).most_common(1)[0][0]
     unit = values[(width, length)]
     wider = array_match.mim_value(header, folder, width + 1, length)
     longer = array_match.mim_value(header, folder, width, length + 1)
