@@ -4,13 +4,22 @@
 
 PYTHON ?= python3
 BUILD  := build
+PACKAGES := gdstk numpy pytest
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all logic layout pictures gmid test logic-bench flow staircase model crossings signoff clean
+.PHONY: all packages logic layout pictures gmid test logic-bench flow staircase model crossings signoff clean
 
 all: logic layout
+
+# The Python packages that the layout scripts, benches and tests import
+packages: $(BUILD)/packages.stamp
+
+$(BUILD)/packages.stamp:
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	touch $@
 
 logic: $(BUILD)/logic/mountfold_logic.vvp
 
@@ -32,7 +41,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/%.gds: layout/%.py circuits/%.spice
+$(BUILD)/gds/%.gds: layout/%.py layout/primitives.py circuits/%.spice | packages
 	$(PYTHON) $< $@
 
 pictures: $(LAYOUTS:%=doc/%.png)
@@ -51,7 +60,7 @@ gmid:
 # ------------------------------------------------------------------------------
 # Tests and runs
 # ------------------------------------------------------------------------------
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
 
 logic-bench:
