@@ -155,7 +155,7 @@ def mim_value(header, folder, width, length):
     """One MIM device's capacitance from a 1 MHz AC run with the corner's models."""
     deck = folder / f"mim_{width:g}x{length:g}.sp"
     deck.write_text(f"""* MIM unit at the corner
-.include "{header}"
+.include "{os.path.relpath(header, folder)}"
 XC TOP BOTTOM {MIM} w={width:g} l={length:g}
 VTOP TOP 0 dc 0 ac 1
 VBOTTOM BOTTOM 0 dc 0

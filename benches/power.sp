@@ -4,6 +4,7 @@ mountfold power: converting, then power-down with the clock held high and low
 * ==============================================================================
 
 .include circuits/mountfold.spice
+.include circuits/mdac.spice
 .include circuits/phases.spice
 .include circuits/bias.spice
 .include circuits/ladder.spice

@@ -4,6 +4,7 @@ mountfold staircase: 16 points about the thresholds, loaded by a second stage
 * ==============================================================================
 
 .include circuits/mountfold.spice
+.include circuits/mdac.spice
 .include circuits/phases.spice
 .include circuits/bias.spice
 .include circuits/ladder.spice

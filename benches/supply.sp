@@ -4,6 +4,7 @@ mountfold supply: input-referred rejection of a 2 MHz, 20 mV supply ripple
 * ==============================================================================
 
 .include circuits/mountfold.spice
+.include circuits/mdac.spice
 .include circuits/phases.spice
 .include circuits/bias.spice
 .include circuits/ladder.spice

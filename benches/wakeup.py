@@ -64,7 +64,7 @@ def wake(time, columns, pd_fall, vdd, vref):
             ready_edge = index
             break
     if ready_edge is None:
-        ready_edge = EDGES + 1
+        raise MeasureError(f"READY never rose within {EDGES} edges of PD falling at {pd_fall * 1e9:.1f} ns")
     return settled, ready_edge, errors
 
 

@@ -4,6 +4,7 @@ mountfold wakeup: clocks from PD falling to a settled residue and READY
 * ==============================================================================
 
 .include circuits/mountfold.spice
+.include circuits/mdac.spice
 .include circuits/phases.spice
 .include circuits/bias.spice
 .include circuits/ladder.spice

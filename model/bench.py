@@ -81,25 +81,40 @@ def cells_of(netlist_text):
     return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
 
 
+def linked(text, folder):
+    """Each $ROOT/PATH in text as a relative PATH, linked from the run folder.
+
+    ngspice lowercases a .model line's strings, so an absolute path to the
+    compiled logic fails under any folder whose name has a capital letter.
+    """
+    def link(match):
+        relative = Path(match[1])
+        target = folder / relative
+        if not target.exists():
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.symlink_to(ROOT / relative)
+        return str(relative)
+    return re.sub(r"\$ROOT/([^\s\"\]]+)", link, text)
+
+
 def localized(source, header, netlist, folder, cells):
     """A project deck rewritten to run on the corner's header and netlist.
 
     Includes of listed cells are dropped. Other included files are copied
-    into the run folder with $ROOT set, for d_cosim's path.
+    into the run folder, and every path in the deck is relative to it.
     """
     lines = Path(source).read_text().splitlines()
-    body = [f'.include "{header}"', f'.include "{netlist}"']
+    body = [f'.include "{os.path.relpath(header, folder)}"', f'.include "{os.path.relpath(netlist, folder)}"']
     for line in lines[1:]:
         match = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?\s*$", line, re.I)
         if not match:
-            body.append(line)
+            body.append(linked(line, folder))
             continue
         path = Path(match[1])
         if path.parent.name == "circuits" and path.stem.lower() in cells:
             continue
-        text = (ROOT / path).read_text().replace("$ROOT", str(ROOT))
-        (folder / path.name).write_text(text)
-        body.append(f'.include "{folder / path.name}"')
+        (folder / path.name).write_text(linked((ROOT / path).read_text(), folder))
+        body.append(f'.include "{path.name}"')
     return "\n".join([lines[0], *body]) + "\n"
 
 

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -97,15 +98,34 @@ def test_localized_deck(tmp_path):
     source = tmp_path / "source.sp"
     source.write_text("deck title\n.include circuits/bias.spice\n.include circuits/mountfold.spice\n"
                       ".include benches/next_stage.spice\nVDD vdd 0 1.8\n.end\n")
-    text = bench.localized(source, "/h/header.spice", "/h/cells.spice", tmp_path, {"bias", "ota"})
+    folder = tmp_path / "run"
+    folder.mkdir()
+    text = bench.localized(source, tmp_path / "header.spice", tmp_path / "cells.spice", folder, {"bias", "ota"})
     lines = text.splitlines()
-    assert lines[:3] == ["deck title", '.include "/h/header.spice"', '.include "/h/cells.spice"']
+    assert lines[:3] == ["deck title", '.include "../header.spice"', '.include "../cells.spice"']
     assert "bias.spice" not in text
-    assert f'.include "{tmp_path / "mountfold.spice"}"' in lines
-    assert f'.include "{tmp_path / "next_stage.spice"}"' in lines
+    assert '.include "mountfold.spice"' in lines
+    assert '.include "next_stage.spice"' in lines
     assert lines[-2:] == ["VDD vdd 0 1.8", ".end"]
-    top = (tmp_path / "mountfold.spice").read_text()
-    assert "$ROOT" not in top and f"{ROOT}/build/logic/mountfold_logic.vvp" in top
+    top = (folder / "mountfold.spice").read_text()
+    assert "$ROOT" not in top and '"build/logic/mountfold_logic.vvp"' in top
+    assert (folder / "build/logic/mountfold_logic.vvp").resolve() == ROOT / "build/logic/mountfold_logic.vvp"
+
+
+def test_decks_hold_no_absolute_path(tmp_path):
+    """Every deck that the bench writes, prepared under a folder with capitals."""
+    folder = tmp_path / "Mountfold" / "Run"
+    folder.mkdir(parents=True)
+    header, netlist = tmp_path / "Mountfold" / "header.spice", tmp_path / "Mountfold" / "cells.spice"
+    for source in (ROOT / "benches" / "ota.sp", ROOT / "benches" / "loop.sp", ROOT / "benches" / "thresholds.sp",
+                   ROOT / "model" / "noise.sp", ROOT / "benches" / "staircase.sp"):
+        (folder / source.name).write_text(bench.localized(source, header, netlist, folder, {"bias", "ota"}))
+    decks = list(folder.glob("*.sp")) + list(folder.glob("*.spice"))
+    assert len(decks) > 5
+    for deck in decks:
+        text = deck.read_text()
+        assert str(tmp_path) not in text and "$ROOT" not in text, deck.name
+        assert not re.search(r"[\s\"\[=](/[A-Za-z])", text), deck.name
 
 
 def test_cells_of_netlist():

@@ -109,6 +109,12 @@ def test_never_settled_exceeds_run():
     assert figures["wake_clocks"] == wakeup.EDGES + 1
 
 
+@pytest.mark.parametrize("ready", [(20, 8), (8, 20)])
+def test_ready_that_never_rises_raises(ready):
+    with pytest.raises(MeasureError, match="READY never rose"):
+        wakeup.evaluate(record(ready=ready), VDD, VREF)
+
+
 def test_missing_column_raises():
     columns = record()
     del columns["v(ready)"]
