@@ -4,6 +4,7 @@ Amplification-phase loop gains of the OTA: differential, common mode, boosters
 * loop.sp  differential, CMFB and booster loop phase margins
 * ==============================================================================
 
+.include circuits/mdac.spice
 .include circuits/ota_switches.spice
 
 * ------------------------------------------------------------------------------
@@ -30,32 +31,23 @@ BP2     P2       0     V = v(PHASE) * {vdd}
 BP2B    P2B      0     V = (1 - v(PHASE)) * {vdd}
 
 * ------------------------------------------------------------------------------
-* Stage: bias, OTA, its switches, capacitor array and unit switches
+* Stage: bias and the MDAC on mid code, units 1 to 4 high
 * ------------------------------------------------------------------------------
+BP1     P1       0     V = (1 - v(PHASE)) * {vdd}
+BP1B    P1B      0     V = v(PHASE) * {vdd}
 XBIAS   PD PDB VCMI NBIAS VBN VBP VBOOSTN VBOOSTP VDD 0 bias
-XOTA    GATEP GATEN OUTP OUTN CMFB TOPP TOPN BOTTOMP BOTTOMN VBN VBP VBOOSTN VBOOSTP
-+       PD PDB VDD 0 ota
-XOTASW  SUMP SUMN OUTP OUTN TOPP TOPN BOTTOMP BOTTOMN CMFB VCMI VCM VBP
-+       TOPGATE SHORTGATE REFGATE BOTTOMGATE BIASGATE INIT 0 ota_switches
-BTOPG   TOPGATE    0   V = (1 - v(PHASE)) * (v(VCMI) + {vdd})
-BSHORTG SHORTGATE  0   V = (1 - v(PHASE)) * (v(VCM) + {vdd})
-BBOTG   BOTTOMGATE 0   V = (1 - v(PHASE)) * (v(VBP) + {vdd})
-BREFG   REFGATE    0   V = v(PHASE) * (v(VCM) + {vdd})
-BBIASG  BIASGATE   0   V = v(PHASE) * (v(VBP) + {vdd})
+XMDAC   INP INN INGATE INGATE OUTP OUTN VDD VDD VDD VDD 0 0 0 0 0 0 0 0 VDD VDD VDD VDD
++       P1 P1B P1 P1B P2 P2B VREFP VREFN VCMI VCM VBN VBP VBOOSTN VBOOSTP INIT PD PDB VDD 0 mdac
 CNBIAS  NBIAS      0   0.4p
 
-XARRAY  BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8
-+       SUMP SUMN OUTP OUTN 0 capacitor_array
-* mid code: units 1 to 4 high
-BINGATE INGATE   0     V = (1 - v(PHASE)) * ({vcm} + {vdd})
-XSW1 INP INN INGATE INGATE BP1 BN1 VDD 0 P2 P2B VREFP VREFN VDD 0 unit_switches
-XSW2 INP INN INGATE INGATE BP2 BN2 VDD 0 P2 P2B VREFP VREFN VDD 0 unit_switches
-XSW3 INP INN INGATE INGATE BP3 BN3 VDD 0 P2 P2B VREFP VREFN VDD 0 unit_switches
-XSW4 INP INN INGATE INGATE BP4 BN4 VDD 0 P2 P2B VREFP VREFN VDD 0 unit_switches
-XSW5 INP INN INGATE INGATE BP5 BN5 0 VDD P2 P2B VREFP VREFN VDD 0 unit_switches
-XSW6 INP INN INGATE INGATE BP6 BN6 0 VDD P2 P2B VREFP VREFN VDD 0 unit_switches
-XSW7 INP INN INGATE INGATE BP7 BN7 0 VDD P2 P2B VREFP VREFN VDD 0 unit_switches
-XSW8 INP INN INGATE INGATE BP8 BN8 0 VDD P2 P2B VREFP VREFN VDD 0 unit_switches
+* The MDAC's own bootstraps have no steady state in an AC run, so their gates
+* are held at their boosted levels, the level passed plus VDD.
+BINGATE INGATE     0   V = (1 - v(PHASE)) * ({vcm} + {vdd})
+BTOPG   XMDAC.TOPGATE    0   V = (1 - v(PHASE)) * (v(VCMI) + {vdd})
+BSHORTG XMDAC.SHORTGATE  0   V = (1 - v(PHASE)) * (v(VCM) + {vdd})
+BBOTG   XMDAC.BOTTOMGATE 0   V = (1 - v(PHASE)) * (v(VBP) + {vdd})
+BREFG   XMDAC.REFGATE    0   V = v(PHASE) * (v(VCM) + {vdd})
+BBIASG  XMDAC.BIASGATE   0   V = v(PHASE) * (v(VBP) + {vdd})
 
 * ------------------------------------------------------------------------------
 * Next stage's sampling network as load
@@ -97,15 +89,15 @@ CWLCBN  LCBN     0   72f
 * The summing nodes hold only charge in P2, so 1 Gohm paths give them a DC
 * level at Vcmi and close the loop in DC. Above 1 kHz they are open.
 BDRVP   DRVP     0     V = 2*v(VCMI) - v(VCM)
-RDRVP   DRVP     GATEP 1G
-RDRVN   DRVP     GATEN 1G
-RFBP    OUTP     GATEP 1G
-RFBN    OUTN     GATEN 1G
+RDRVP   DRVP     XMDAC.SUMP 1G
+RDRVN   DRVP     XMDAC.SUMN 1G
+RFBP    OUTP     XMDAC.SUMP 1G
+RFBN    OUTN     XMDAC.SUMN 1G
 
 * The switched-capacitor CMFB's DC state, CMFB - Vout,cm = VBP - VCM, comes
 * through a 1 MH choke that is open at every frequency analysed.
 BCMFB   CMFBDC   0     V = min(max(v(VBP) + (v(OUTP) + v(OUTN))/2 - v(VCM), 0), {vdd})
-LCMFB   CMFBDC   CMFB  1e6
+LCMFB   CMFBDC   XMDAC.CMFB  1e6
 .option rshunt=1e12
 
 * The sparse solver and more DC iterations, because with KLU, or with the
@@ -115,7 +107,7 @@ LCMFB   CMFBDC   CMFB  1e6
 
 * The operating point starts from the settled state, because at ss and -20 C
 * the solver otherwise stops on a state with the outputs at 0.66 V.
-.nodeset v(OUTP)={vcm} v(OUTN)={vcm} v(GATEP)=1 v(GATEN)=1 v(SUMP)=1 v(SUMN)=1
+.nodeset v(OUTP)={vcm} v(OUTN)={vcm} v(XMDAC.SUMP)=1 v(XMDAC.SUMN)=1
 
 * The load's top plates and comparator plates float while it holds (P1), so
 * 1 Gohm paths give them a DC level.
@@ -125,18 +117,19 @@ RLCBP   LCBP     LVCMI 1G
 RLCBN   LCBN     LVCMI 1G
 
 * ------------------------------------------------------------------------------
-* Differential loop break at the OTA inputs
+* Differential loop gain as the product of the OTA's gain and the feedback
 * ------------------------------------------------------------------------------
-* The gates load the summing node with a few percent of its capacitance, so
-* voltage injection there reads the loop gain within a few percent.
-LBRKP   SUMP     GATEP 1e6
-LBRKN   SUMN     GATEN 1e6
-VINJP   INJP     0     DC 0 AC 0.5
-VINJN   INJN     0     DC 0 AC 0.5 180
-CINJP   INJP     XINJP 1
-CINJN   INJN     XINJN 1
-RINJP   XINJP    GATEP 1e12
-RINJN   XINJN    GATEN 1e12
+* The summing node is one net of the drawn MDAC, from the array's top plates to
+* the OTA's gates, so the loop is not broken. A differential current into the
+* summing nodes gives the OTA's in-circuit gain, output over summing node, and
+* the outputs forced from an ideal source give the capacitive feedback factor.
+IINJ    XMDAC.SUMN XMDAC.SUMP DC 0 AC 0
+VFORCED FORCED   0     DC 0 AC 0.5
+CFORCED FORCED   XFORCED 1
+RFDP    XFORCED  OUTP  1e12
+EFDN    FORCEDN  0     FORCED 0 -1
+CFORCEN FORCEDN  XFORCEN 1
+RFDN    XFORCEN  OUTN  1e12
 
 * ------------------------------------------------------------------------------
 * Forcing sources for the inner loops
@@ -148,7 +141,7 @@ VFORCE  FORCE    0     DC 0 AC 1
 CFORCE  FORCE    XFORCE 1
 RFOUTP  XFORCE   OUTP  1e12
 RFOUTN  XFORCE   OUTN  1e12
-RFCMFB  XFORCE   CMFB  1e12
+RFCMFB  XFORCE   XMDAC.CMFB 1e12
 RFBSTN  XFORCE   VBOOSTN 1e12
 RFBSTP  XFORCE   VBOOSTP 1e12
 
@@ -165,7 +158,7 @@ set num_threads=1
 alter rfoutp = 1e-3
 alter rfoutn = 1e-3
 ac dec 40 1k 10g
-let sense_p1 = v(CMFB) / v(FORCE)
+let sense_p1 = v(XMDAC.CMFB) / v(FORCE)
 set sense_plot = $curplot
 alter rfoutp = 1e12
 alter rfoutn = 1e12
@@ -186,10 +179,16 @@ alter vphase dc = 1
 * ------------------------------------------------------------------------------
 * Differential loop in P2
 * ------------------------------------------------------------------------------
-alter rinjp = 1e-3
-alter rinjn = 1e-3
+alter iinj ac = 1u
 ac dec 40 1k 10g
-let loop = -(v(SUMP) - v(SUMN)) / (v(GATEP) - v(GATEN))
+let gain = -(v(OUTP) - v(OUTN)) / (v(XMDAC.SUMP) - v(XMDAC.SUMN))
+set gain_plot = $curplot
+alter iinj ac = 0
+alter rfdp = 1e-3
+alter rfdn = 1e-3
+ac dec 40 1k 10g
+let feedback = (v(XMDAC.SUMP) - v(XMDAC.SUMN)) / (v(OUTP) - v(OUTN))
+let loop = {$gain_plot}.gain * feedback
 let magnitude = db(loop)
 let phase = 180 / pi * cph(loop)
 meas ac diff_unity when magnitude=0 cross=last
@@ -199,17 +198,13 @@ let loop_unity_mhz = diff_unity / 1e6
 set diff_pm = $&diff_margin
 set diff_mhz = $&loop_unity_mhz
 * feedback factor at 1 MHz and loop gain at 1 kHz, for the error model
-let feedback = mag((v(SUMP) - v(SUMN)) / (v(OUTP) - v(OUTN)))
-meas ac beta_1meg find feedback at=1e6
+let feedback_mag = mag(feedback)
+meas ac beta_1meg find feedback_mag at=1e6
 let loop_gain_low = magnitude[0]
 set beta = $&beta_1meg
 set loop_gain_low = $&loop_gain_low
-alter rinjp = 1e12
-alter rinjn = 1e12
-alter lbrkp = 1e-9
-alter lbrkn = 1e-9
-alter vinjp ac = 0
-alter vinjn ac = 0
+alter rfdp = 1e12
+alter rfdn = 1e12
 
 * ------------------------------------------------------------------------------
 * Common-mode loop in P2, output to CMFB and CMFB to output
@@ -217,7 +212,7 @@ alter vinjn ac = 0
 alter rfoutp = 1e-3
 alter rfoutn = 1e-3
 ac dec 40 1k 10g
-let sense_p2 = v(CMFB) / v(FORCE)
+let sense_p2 = v(XMDAC.CMFB) / v(FORCE)
 set sense_plot = $curplot
 alter rfoutp = 1e12
 alter rfoutn = 1e12
@@ -242,7 +237,7 @@ alter rfcmfb = 1e12
 * booster input pair.
 alter rfbstn = 1e-3
 ac dec 40 1k 10g
-let loop = v(XOTA.SOURCEP) / (v(VBOOSTN) - v(XOTA.SOURCEP))
+let loop = v(XMDAC.XOTA.SOURCEP) / (v(VBOOSTN) - v(XMDAC.XOTA.SOURCEP))
 let magnitude = db(loop)
 let phase = 180 / pi * cph(loop)
 meas ac boostn_unity when magnitude=0 cross=last
@@ -254,7 +249,7 @@ alter rfbstn = 1e12
 
 alter rfbstp = 1e-3
 ac dec 40 1k 10g
-let loop = v(XOTA.DRAINP) / (v(VBOOSTP) - v(XOTA.DRAINP))
+let loop = v(XMDAC.XOTA.DRAINP) / (v(VBOOSTP) - v(XMDAC.XOTA.DRAINP))
 let magnitude = db(loop)
 let phase = 180 / pi * cph(loop)
 meas ac boostp_unity when magnitude=0 cross=last

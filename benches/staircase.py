@@ -30,6 +30,16 @@ def ideal_residue(vin, code, vref):
     return 4 * (vin - (code - 4) * vref / 4)
 
 
+def linearity(errors):
+    """Worst point error with the record's static offset, the mean of its
+    errors, removed. The residues alternate in sign, so a gain error leaves
+    the mean nearly alone."""
+    if not errors:
+        raise MeasureError("no point errors")
+    offset = sum(errors) / len(errors)
+    return max(abs(error - offset) for error in errors), offset
+
+
 def in_circuit_gain(output, summing):
     """OTA gain in dB from the output and summing-node differences."""
     if summing == 0:
@@ -55,7 +65,9 @@ def evaluate(columns, vdd, vref):
     stimulus = difference(columns, "v(inps)", "v(inns)")
     decisions = [column(columns, f"v(x1.d{k})") for k in range(1, 9)]
     code_bits = [column(columns, f"v(code{bit})") for bit in range(4)]
-    summing = difference(columns, "v(x1.xcore.sump)", "v(x1.xcore.sumn)")
+    summing = difference(columns, "v(x1.xcore.xmdac.sump)", "v(x1.xcore.xmdac.sumn)")
+    common = [(p + n) / 2 - m for p, n, m in
+              zip(column(columns, "v(resp)"), column(columns, "v(resn)"), column(columns, "v(x1.xcore.vcm)"))]
     refp_current = [(a - b) / REFERENCE_OHMS
                     for a, b in zip(column(columns, "v(refp)"), column(columns, "v(refp1)"))]
     refn_current = [(a - b) / REFERENCE_OHMS
@@ -63,6 +75,7 @@ def evaluate(columns, vdd, vref):
 
     errors = []
     gains = []
+    commons = []
     code_errors = 0
     peak = 0.0
     refp_worst = refn_worst = 0.0
@@ -87,6 +100,7 @@ def evaluate(columns, vdd, vref):
         errors.append(value - ideal_residue(vin, count, vref))
         peak = max(peak, abs(value))
         gains.append(in_circuit_gain(value, sample(time, summing, amplify_end)))
+        commons.append(sample(time, common, amplify_end))
 
         code = sum((sample(time, wave, next_cycle) > half) << bit for bit, wave in enumerate(code_bits))
         ideal = sum(vin > threshold for threshold in thresholds(vref))
@@ -96,8 +110,12 @@ def evaluate(columns, vdd, vref):
         refp_worst = max(refp_worst, abs(sample(time, refp_current, amplify_end)))
         refn_worst = max(refn_worst, abs(sample(time, refn_current, amplify_end)))
 
+    spread, offset = linearity(errors)
     return {
         "residue_error_mv": max(abs(error) for error in errors) * 1e3,
+        "residue_linearity_mv": spread * 1e3,
+        "residue_offset_mv": offset * 1e3,
+        "output_cm_mv": max(commons, key=abs) * 1e3,
         "code_errors": code_errors,
         "residue_peak_v": peak,
         "ota_gain_in_circuit_db": min(gains),

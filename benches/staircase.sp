@@ -79,11 +79,11 @@ set wr_vecnames
 save v(resp) v(resn) v(inps) v(inns) v(x1.xcore.p1e) v(x1.xcore.p2e)
 + v(x1.d1) v(x1.d2) v(x1.d3) v(x1.d4) v(x1.d5) v(x1.d6) v(x1.d7) v(x1.d8)
 + v(code3) v(code2) v(code1) v(code0) v(refp) v(refp1) v(refn) v(refn1)
-+ v(ready) v(x1.xcore.sump) v(x1.xcore.sumn)
++ v(ready) v(x1.xcore.xmdac.sump) v(x1.xcore.xmdac.sumn) v(x1.xcore.vcm)
 tran 0.1n 2370n 0 2n
 wrdata staircase.txt v(resp) v(resn) v(inps) v(inns) v(x1.xcore.p1e) v(x1.xcore.p2e)
 + v(x1.d1) v(x1.d2) v(x1.d3) v(x1.d4) v(x1.d5) v(x1.d6) v(x1.d7) v(x1.d8)
 + v(code3) v(code2) v(code1) v(code0) v(refp) v(refp1) v(refn) v(refn1)
-+ v(ready) v(x1.xcore.sump) v(x1.xcore.sumn)
++ v(ready) v(x1.xcore.xmdac.sump) v(x1.xcore.xmdac.sumn) v(x1.xcore.vcm)
 .endc
 .end

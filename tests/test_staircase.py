@@ -18,7 +18,7 @@ WARMUP = 8
 
 
 def record(error_at=None, error=0.0, gain=1.0, swap=False, bad_code_at=None, cycles=25,
-           lead_p2e=False, ready_cycle=WARMUP, ota_gain=1000.0):
+           lead_p2e=False, ready_cycle=WARMUP, ota_gain=1000.0, static=0.0, common=0.0):
     """A clean staircase record: P1E falls at 60 ns, P2E at 98 ns of each cycle.
 
     READY rises at the start of ready_cycle, and the first point is sampled
@@ -27,7 +27,7 @@ def record(error_at=None, error=0.0, gain=1.0, swap=False, bad_code_at=None, cyc
     inputs = [staircase.levels(VREF)[0]] * ready_cycle + staircase.levels(VREF) + [0.0]
     columns = {name: [] for name in ["time", "v(resp)", "v(resn)", "v(inps)", "v(inns)",
                                      "v(x1.xcore.p1e)", "v(x1.xcore.p2e)", "v(ready)",
-                                     "v(x1.xcore.sump)", "v(x1.xcore.sumn)",
+                                     "v(x1.xcore.xmdac.sump)", "v(x1.xcore.xmdac.sumn)", "v(x1.xcore.vcm)",
                                      "v(refp)", "v(refp1)", "v(refn)", "v(refn1)"]}
     for k in range(1, 9):
         columns[f"v(x1.d{k})"] = []
@@ -48,7 +48,7 @@ def record(error_at=None, error=0.0, gain=1.0, swap=False, bad_code_at=None, cyc
     for cycle in range(cycles):
         vin = inputs[min(cycle, len(inputs) - 1)]
         count = sum(vin > threshold for threshold in staircase.thresholds(VREF))
-        residue = gain * staircase.ideal_residue(vin, count, VREF)
+        residue = gain * staircase.ideal_residue(vin, count, VREF) + static
         if cycle - ready_cycle == error_at:
             residue += error
         if swap:
@@ -62,10 +62,11 @@ def record(error_at=None, error=0.0, gain=1.0, swap=False, bad_code_at=None, cyc
             columns["time"].append(cycle * PERIOD + offset * 1e-9)
             columns["v(inps)"].append(0.9 + vin / 2)
             columns["v(inns)"].append(0.9 - vin / 2)
-            columns["v(resp)"].append(0.9 + residue / 2)
-            columns["v(resn)"].append(0.9 - residue / 2)
-            columns["v(x1.xcore.sump)"].append(1.0 + residue / ota_gain / 2)
-            columns["v(x1.xcore.sumn)"].append(1.0 - residue / ota_gain / 2)
+            columns["v(resp)"].append(0.9 + common + residue / 2)
+            columns["v(resn)"].append(0.9 + common - residue / 2)
+            columns["v(x1.xcore.xmdac.sump)"].append(1.0 + residue / ota_gain / 2)
+            columns["v(x1.xcore.xmdac.sumn)"].append(1.0 - residue / ota_gain / 2)
+            columns["v(x1.xcore.vcm)"].append(0.9)
             columns["v(ready)"].append(VDD if cycle >= ready_cycle and offset > 0 else 0.0)
             columns["v(x1.xcore.p1e)"].append(VDD * p1e)
             columns["v(x1.xcore.p2e)"].append(VDD * p2e)
@@ -163,3 +164,45 @@ def test_ideal_residue_folds_within_half_reference():
     for vin in staircase.levels(VREF):
         code = sum(vin > threshold for threshold in staircase.thresholds(VREF))
         assert abs(staircase.ideal_residue(vin, code, VREF)) == pytest.approx(0.21, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Offset, linearity and output common mode
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("offset", [12e-3, -12e-3])
+def test_static_offset_leaves_linearity(offset):
+    figures = staircase.evaluate(record(static=offset), VDD, VREF)
+    assert figures["residue_error_mv"] == pytest.approx(12.0, abs=1e-6)
+    assert figures["residue_offset_mv"] == pytest.approx(offset * 1e3, abs=1e-6)
+    assert figures["residue_linearity_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_linearity_of_one_point_against_the_mean():
+    # 1.6 mV at one of 16 points moves the mean by 0.1 mV
+    figures = staircase.evaluate(record(static=5e-3, error_at=3, error=1.6e-3), VDD, VREF)
+    assert figures["residue_offset_mv"] == pytest.approx(5.1, abs=1e-6)
+    assert figures["residue_linearity_mv"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_gain_error_is_linearity():
+    # 1% gain error: +/-2.1 mV about a zero mean
+    figures = staircase.evaluate(record(gain=1.01), VDD, VREF)
+    assert figures["residue_linearity_mv"] == pytest.approx(2.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("common", [0.06, -0.03])
+def test_output_common_mode_with_its_sign(common):
+    figures = staircase.evaluate(record(common=common), VDD, VREF)
+    assert figures["output_cm_mv"] == pytest.approx(common * 1e3, abs=1e-6)
+
+
+def test_missing_vcm_column_raises():
+    columns = record()
+    del columns["v(x1.xcore.vcm)"]
+    with pytest.raises(MeasureError):
+        staircase.evaluate(columns, VDD, VREF)
+
+
+def test_linearity_of_nothing_raises():
+    with pytest.raises(MeasureError):
+        staircase.linearity([])
