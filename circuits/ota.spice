@@ -8,7 +8,7 @@
 * The input pair is a short pfet, so its low threshold keeps the tail in
 * saturation with the inputs at 0.4 V, even at 1.7 V and -20 C.
 .subckt ota_booster_n OUT INM INP VBP PD VDD VSS
-XMT   TAIL VBP VDD VDD        sky130_fd_pr__pfet_01v8     w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58           $ gm/ID 9.7, L 1, 10 uA
+XMT   TAIL VBP VDD VDD        sky130_fd_pr__pfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ the VBP diode's W, L and current, 10 uA
 XMA   LEFT INM TAIL TAIL      sky130_fd_pr__pfet_01v8     w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ gm/ID 14.4, L 0.15, 5.2 uA
 XMB   RIGHT INP TAIL TAIL     sky130_fd_pr__pfet_01v8     w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ gm/ID 14.6, L 0.15, 4.6 uA
 XMC   LEFT LEFT VSS VSS       sky130_fd_pr__nfet_01v8     w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ gm/ID 15.3, L 0.5, 5.2 uA

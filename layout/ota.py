@@ -60,13 +60,34 @@ def folded(devices, target):
     return rows
 
 
+def crossed(first, second, fingers):
+    """Two rows of finger pairs around each drain, the upper row the lower with
+    the devices exchanged, so both devices share one centroid in x and lie
+    within one finger pair in y."""
+    if fingers % 2:
+        raise ValueError(f"{first.name}: crossed rows need an even finger count, not {fingers}")
+    units = fingers // 2
+    rows = []
+    for lead, other in ((first, second), (second, first)):
+        stripes, gates = [first.source], []
+        for index in range(units):
+            device = lead if index % 2 == 0 else other
+            stripes += [device.drain, first.source]
+            gates += [device.gate, device.gate]
+        rows.append((stripes, gates))
+    return rows
+
+
 def core(d):
     first, second = d["XM1"], d["XM2"]
     if (first.width, first.length, first.fingers) != (second.width, second.length, second.fingers):
         raise ValueError("XM1 and XM2 must match")
-    pair = Island("n", first.width, first.length, *interleaved(first, second, first.fingers))
-    lower = Block("n", "VSS", [[pair], *folded([d["XM9"]], pair.span), [island([d["XM3"]]), island([d["XM4"]], True)]])
-    loads = folded([d["XM7"], d["XM8"]], pair.span)
+    order = [first.gate, second.gate, first.source, first.drain, second.drain]
+    pair = [Island("n", first.width, first.length, *plan, order=order) for plan in crossed(first, second, first.fingers)]
+    target = 2 * pair[0].span
+    lower = Block("n", "VSS", [[pair[0]], [pair[1]], *folded([d["XM9"]], target),
+                               [island([d["XM3"]]), island([d["XM4"]], True)]])
+    loads = folded([d["XM7"], d["XM8"]], target)
     upper = Block("p", "VDD", [[island([d["XM5"]]), island([d["XM6"]], True)], *[row for load in loads for row in ([Strap()], load)]])
     return lower, upper
 
@@ -108,6 +129,7 @@ def column_width(d):
 # Floorplan
 # ------------------------------------------------------------------------------
 GAP = 1400      # between blocks
+CORE_LIFT = 1000   # the core above the columns' base, so the cascode gate buses clear the bias buses
 
 
 @dataclass
@@ -125,8 +147,8 @@ def floorplan(d):
     columns = {"P": booster_n(d, "XBN1", False, width) + booster_p(d, "XBP1", False, width) + clamps(d, "P", width),
                "N": booster_n(d, "XBN2", True, width) + booster_p(d, "XBP2", True, width) + clamps(d, "N", width)}
     core_w = max(lower.w, upper.w)
-    lower.place(-lower.w // 2, 0)
-    upper.place(-upper.w // 2, lower.h + GAP)
+    lower.place(-lower.w // 2, CORE_LIFT)
+    upper.place(-upper.w // 2, CORE_LIFT + lower.h + GAP)
     for side, blocks in columns.items():
         x = -core_w // 2 - GAP - width if side == "P" else core_w // 2 + GAP
         y = 0
@@ -174,10 +196,11 @@ class Side:
         self.bn = "XBN1" if side == "P" else "XBN2"
         self.bp = "XBP1" if side == "P" else "XBP2"
         core_rows = plan.lower.rows
-        self.pair = core_rows[0][0]
+        self.pairs = [core_rows[0][0], core_rows[1][0]]
+        self.pair = self.pairs[0]
         self.lower_half = (plan.lower.ring_inner[2] - plan.lower.ring_inner[0]) // 2
         self.upper_half = (plan.upper.ring_inner[2] - plan.upper.ring_inner[0]) // 2
-        self.tails = [row[0] for row in core_rows[1:-1]]
+        self.tails = [row[0] for row in core_rows[2:-1]]
         self.cascode_n = core_rows[-1][0 if side == "P" else -1]
         self.cascode_p = plan.upper.rows[0][0 if side == "P" else -1]
         self.loads = [row[0] for row in plan.upper.rows[1:] if isinstance(row[0], Island)]
@@ -206,11 +229,12 @@ def wire_side(drawing, plan, side, shared):
 
     # core: tail, input-pair drains, cascodes
     for fraction in (1 / 8, 3 / 8):
-        connect(drawing, "TAIL", [on_track(s.pair, "TAIL", s.x(s.pair.span * fraction))] +
+        connect(drawing, "TAIL", [on_track(pair, "TAIL", s.x(s.pair.span * fraction)) for pair in s.pairs] +
                 [on_track(tail, "TAIL", s.x(s.pair.span * fraction)) for tail in s.tails])
     source = net("SOURCEP")
     well = holder(s.bn_well, source)
-    connect(drawing, source, [on_track(s.pair, source, s.x(s.pair.span / 4)), on_track(s.cascode_n, source, s.x(s.pair.span / 4)),
+    connect(drawing, source, [on_track(pair, source, s.x(s.pair.span / 4)) for pair in s.pairs] +
+            [on_track(s.cascode_n, source, s.x(s.pair.span / 4)),
                               on_bar(well, source, lane(6))], well.bar_y(source))
     drain = net("DRAINP")
     pair_p = holder(s.bp_lower, drain)
@@ -296,7 +320,9 @@ def wire_side(drawing, plan, side, shared):
     vdd = [on_ring(s.vdd_lane, y) for block in (s.bn_upper, s.bp_upper, s.clamp_upper) for y in s.ring_corners(block)]
     connect(drawing, "VDD", vdd)
     shared["VDD"].append(Point(s.vdd_lane, shared["VDD bus"], 3))
-    shared["VSS"] += [on_ring(x, low) for x in (s.x(s.lower_half * 0.3), s.x(s.lower_half * 0.8), (s.bn_lower.x * 2 + s.bn_lower.w) // 2)]
+    core_low, _ = s.ring_corners(plan.lower)
+    shared["VSS"] += [on_ring(x, core_low) for x in (s.x(s.lower_half * 0.3), s.x(s.lower_half * 0.8))]
+    shared["VSS"].append(on_ring((s.bn_lower.x * 2 + s.bn_lower.w) // 2, low))
     _, top = s.ring_corners(plan.upper)
     shared["VDD"] += [on_ring(s.x(s.upper_half * fraction), top) for fraction in (0.3, 0.8)]
 
@@ -308,7 +334,7 @@ def wire(drawing, plan):
         wire_side(drawing, plan, side, shared)
 
     # centre line: tail bias and CMFB gates
-    tails = [row[0] for row in plan.lower.rows[1:-1]]
+    tails = [row[0] for row in plan.lower.rows[2:-1]]
     loads = [row[0] for row in plan.upper.rows[1:] if isinstance(row[0], Island)]
     shared["VBN"] += [on_bar(tail, "VBN", 0) for tail in tails]
     shared["CMFB points"] += [on_bar(load, "CMFB", 0) for load in loads]
@@ -328,11 +354,13 @@ def wire(drawing, plan):
     drawing.label("VSS", MET4, 0, shared["VSS"][0].y)
     drawing.label("VDD", MET4, 0, shared["VDD bus"])
 
-    # summing nodes stay on the pair's own gate bars
-    pair = plan.lower.rows[0][0]
-    for name in ("SUMP", "SUMN"):
-        left, right = pair.bar_span(name)
-        drawing.label(name, MET1, (left + right) // 2, pair.bar_y(name))
+    # summing nodes: each net's bars of the two rows joined at mirrored columns
+    lower, upper = plan.lower.rows[0][0], plan.lower.rows[1][0]
+    for name, sign in (("SUMP", -1), ("SUMN", 1)):
+        x = sign * grid(lower.span / 16, 10)
+        connect(drawing, name, [on_bar(lower, name, x), on_bar(upper, name, x)])
+        left, right = lower.bar_span(name)
+        drawing.label(name, MET1, (left + right) // 2, lower.bar_y(name))
 
 
 # ------------------------------------------------------------------------------
