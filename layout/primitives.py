@@ -42,6 +42,12 @@ CAP_CLEAR  = 1400    # MIM bottom plate to other met3
 TAB        = 1200    # MIM bottom plate run on for its connection
 BUS_PITCH  = 900     # met4 buses side by side
 BANDED     = 5000    # from this finger width each stripe's met1 covers only its own net's band
+NARROW_TRACK = 330   # met2 track under a narrow island, its via enclosed by 85
+NARROW_DROP  = 100   # diffusion to the first track under it
+WELL_GAP     = 300   # p-tap ring outline to the n-well around an isolated p-well
+WELL_RING    = 1500  # n-well ring over the deep n-well's edge
+DEEP_INSIDE  = 1050  # of which inside the deep n-well, rule 1030 (outside 450, rule 400)
+WELL_STRIP   = 900   # n-well between two isolated p-wells
 
 
 def grid(value, step=5):
@@ -303,6 +309,39 @@ class Island:
             drawing.box(MET2, x - self.reach[0], y + low, x + self.span + self.reach[1], y + high)
 
 
+class Narrow(Island):
+    """An island too narrow for tracks over its diffusion: one gate net, tracks below, stripes' met1 run down to them."""
+
+    def __post_init__(self):
+        self.stripes = [self.stripes[0], *self.stripes, self.stripes[-1]]
+        self.gates = [None, *self.gates, None]
+        named = list(dict.fromkeys(gate for gate in self.gates if gate))
+        if len(named) != 1:
+            raise ValueError(f"a narrow island takes one gate net, not {named}")
+        self.top_net, self.bottom_net = named[0], None
+        self.pitch = self.length + STRIPE
+        self.span = len(self.gates) * self.pitch + STRIPE
+        nets = list(dict.fromkeys(self.stripes))
+        if self.order:
+            nets.sort(key=self.order.index)
+        for index, net in enumerate(nets):
+            top = -NARROW_DROP - index * (NARROW_TRACK + TRACK_GAP)
+            self.tracks[net] = (top - NARROW_TRACK, top)
+            self.bands[net] = (0, self.width)
+
+    @property
+    def outline(self):
+        # the part below the implant in steps of 10, so that rows centre on the 5 nm grid
+        below = -min(bottom for bottom, _ in self.tracks.values()) - IMPLANT
+        return (-IMPLANT, -IMPLANT - max(0, -(-below // 10) * 10), self.span + IMPLANT, self.width + BAR_GAP + BAR + 30)
+
+    def draw(self, drawing):
+        super().draw(drawing)
+        for index, net in enumerate(self.stripes):
+            middle = self.stripe_x(index)
+            drawing.box(MET1, middle - 145, self.y + self.tracks[net][0], middle + 145, self.y)
+
+
 @dataclass
 class Strap:
     """A tap bar across a block, joining its ring at both ends, to keep every diffusion near a tap."""
@@ -440,6 +479,72 @@ class Block:
                 for side, x in ((island.reach[0], left - RING // 2), (island.reach[1], right + RING // 2)):
                     if side:
                         drawing.cuts(VIA1, x - 75, x + 75, island.y + low + 55, island.y + high - 55, 150, 320)
+
+
+# ------------------------------------------------------------------------------
+# Isolated p-wells: blocks over one deep n-well, in an n-well ring
+# ------------------------------------------------------------------------------
+class Deep:
+    """n-kind blocks side by side, each an isolated p-well tied by its own ring; the n-well ring is tied by wiring."""
+
+    def __init__(self, blocks):
+        if any(block.kind != "n" for block in blocks):
+            raise ValueError("only NMOS blocks sit in an isolated p-well")
+        self.blocks = blocks
+        self.margin = WELL_GAP + WELL_RING
+        self.inner_h = max(block.h for block in blocks)
+        self.w = sum(block.w for block in blocks) + (len(blocks) - 1) * (2 * WELL_GAP + WELL_STRIP) + 2 * self.margin
+        self.h = self.inner_h + 2 * self.margin
+        self.x = self.y = 0
+
+    @property
+    def islands(self):
+        return [island for block in self.blocks for island in block.islands]
+
+    def place(self, x, y):
+        self.x, self.y = x, y
+        left = x + self.margin
+        for block in self.blocks:
+            block.place(left, y + self.margin + (self.inner_h - block.h) // 2)
+            left += block.w + 2 * WELL_GAP + WELL_STRIP
+
+    @property
+    def ring_inner(self):
+        """Inner edge of the n-tap ring, centred in the n-well ring."""
+        inset = (WELL_RING - RING) // 2 + RING
+        return (self.x + inset, self.y + inset, self.x + self.w - inset, self.y + self.h - inset)
+
+    def draw(self, drawing):
+        for block in self.blocks:
+            block.draw(drawing)
+        x, y, w, h = self.x, self.y, self.w, self.h
+        edge = WELL_RING - DEEP_INSIDE
+        drawing.box(DNWELL, x + edge, y + edge, x + w - edge, y + h - edge)
+
+        # n-well: ring, and a strip between neighbouring p-wells
+        low, high = y + WELL_RING, y + h - WELL_RING
+        drawing.box(NWELL, x, y, x + w, low)
+        drawing.box(NWELL, x, high, x + w, y + h)
+        drawing.box(NWELL, x, low, x + WELL_RING, high)
+        drawing.box(NWELL, x + w - WELL_RING, low, x + w, high)
+        for block, following in zip(self.blocks, self.blocks[1:]):
+            drawing.box(NWELL, block.x + block.w + WELL_GAP, low, following.x - WELL_GAP, high)
+
+        # n-tap ring
+        left, bottom, right, top = self.ring_inner
+        ring = [(left - RING, bottom - RING, right + RING, bottom), (left - RING, top, right + RING, top + RING),
+                (left - RING, bottom, left, top), (right, bottom, right + RING, top)]
+        for x0, y0, x1, y1 in ring:
+            drawing.box(TAP, x0, y0, x1, y1)
+            drawing.box(NSDM, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+            drawing.box(LI, x0, y0, x1, y1)
+            drawing.box(MET1, x0, y0, x1, y1)
+        for x0, y0, x1, y1 in ring[:2]:
+            drawing.cuts(LICON, x0 + 200, x1 - 200, y0 + 60, y1 - 60, CUT, LICON_P)
+            drawing.cuts(MCON, x0 + 200, x1 - 200, y0 + 60, y1 - 60, CUT, MCON_P)
+        for x0, y0, x1, y1 in ring[2:]:
+            drawing.cuts(LICON, x0 + 60, x1 - 60, y0 + 400, y1 - 400, CUT, LICON_P)
+            drawing.cuts(MCON, x0 + 60, x1 - 60, y0 + 400, y1 - 400, CUT, MCON_P)
 
 
 # ------------------------------------------------------------------------------
