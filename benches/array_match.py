@@ -12,9 +12,13 @@ from pathlib import Path
 
 CELL = "capacitor_array"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*$", re.I)
 UNITS = {**{f"BP{k}": "SUMP" for k in range(1, 9)}, **{f"BN{k}": "SUMN" for k in range(1, 9)}}
 FEEDBACK = {"OUTP": "SUMP", "OUTN": "SUMN"}
 DEVICES = {**{net: 1 for net in UNITS}, "OUTP": 2, "OUTN": 2}
+
+# The drawn MDAC holds the array with its outputs named as the stage's
+MDAC_FEEDBACK = {"RESP": "SUMP", "RESN": "SUMN"}
 JOINING_OHMS = 1e6
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
             "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -51,7 +55,11 @@ def logical_lines(text):
 
 
 def read_netlist(text, cell=CELL):
-    """Ports, MIM devices (top, bottom, w, l, m) and capacitors (a, b, farads) of one subcircuit."""
+    """Ports, MIM devices (top, bottom, w, l, m) and capacitors (a, b, farads) of one subcircuit.
+
+    Transistors are passed over only in a cell other than the array, such as
+    the drawn MDAC that holds it.
+    """
     ports, mims, capacitors, resistors = None, [], [], []
     inside = False
     for line in logical_lines(text):
@@ -77,6 +85,8 @@ def read_netlist(text, cell=CELL):
             if "w" not in values or "l" not in values or len(values) != len(words[4:]):
                 raise MatchError(f"a MIM device without plain w and l: {line}")
             mims.append((words[1], words[2], number(values["w"]), number(values["l"]), number(values.get("m", "1"))))
+        elif key[0] == "x" and cell.lower() != CELL and any(TRANSISTOR.match(word) for word in words[1:]):
+            continue
         else:
             raise MatchError(f"a line that is no MIM device, capacitor or resistor: {line}")
     if ports is None:
@@ -104,14 +114,25 @@ def joined(resistors):
 # ------------------------------------------------------------------------------
 # Unit capacitances
 # ------------------------------------------------------------------------------
-def capacitances(netlist, mim_farads):
-    """Capacitance of each bottom-plate net to its summing node, MIM devices and coupling, in F."""
+def capacitances(netlist, mim_farads, feedback=None):
+    """Capacitance of each bottom-plate net to its summing node, MIM devices and coupling, in F.
+
+    The figures are keyed by the array's own names, so the MDAC's RESP and RESN
+    come back as OUTP and OUTN.
+    """
     ports, mims, capacitors, resistors = netlist
-    missing = [net for net in [*DEVICES, "SUMP", "SUMN"] if net not in ports]
+    feedback = feedback or FEEDBACK
+    if feedback is FEEDBACK:
+        missing = [net for net in [*DEVICES, "SUMP", "SUMN"] if net not in ports]
+    else:
+        named = set(ports) | {net for mim in mims for net in mim[:2]}
+        missing = [net for net in [*UNITS, *feedback, "SUMP", "SUMN"] if net not in named]
     if missing:
-        raise MatchError(f"ports missing: {' '.join(missing)}")
+        raise MatchError(f"nets missing: {' '.join(missing)}")
+    as_array = dict(zip(feedback, FEEDBACK))
     net_of = joined(resistors)
-    wanted = {frozenset((net_of(bottom), net_of(top))): bottom for bottom, top in {**UNITS, **FEEDBACK}.items()}
+    wanted = {frozenset((net_of(bottom), net_of(top))): as_array.get(bottom, bottom)
+              for bottom, top in {**UNITS, **feedback}.items()}
     if len(wanted) != len(DEVICES):
         raise MatchError("two bottom-plate nets are joined")
     total = dict.fromkeys(DEVICES, 0.0)

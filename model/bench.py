@@ -145,12 +145,24 @@ class Simulator:
 # ------------------------------------------------------------------------------
 # Capacitors from the simulated netlist
 # ------------------------------------------------------------------------------
+def drawn_mdac(netlist_text):
+    """Whether the netlist holds the MDAC flat, as extracted, rather than as
+    instances of its schematic's cells."""
+    match = re.search(r"^\s*\.subckt\s+mdac\s(.*?)^\s*\.ends", netlist_text, re.M | re.I | re.S)
+    return bool(match) and not re.search(r"\scapacitor_array\s*$", match[1], re.M | re.I)
+
+
 def array_capacitances(netlist_text, header, folder):
     """Each unit's and Cf's capacitance to its summing node, and one unit
     device's mismatch sigma, both in F."""
-    netlist = array_match.read_netlist(netlist_text)
+    if drawn_mdac(netlist_text):
+        netlist = array_match.read_netlist(netlist_text, "mdac")
+        feedback = array_match.MDAC_FEEDBACK
+    else:
+        netlist = array_match.read_netlist(netlist_text)
+        feedback = array_match.FEEDBACK
     values, (width, length) = array_match.mim_values(netlist, header, folder)
-    total = array_match.capacitances(netlist, lambda w, l: values[(w, l)])
+    total = array_match.capacitances(netlist, lambda w, l: values[(w, l)], feedback)
 
     # effective area from one micron more on each side, so the kit's dw is
     # taken at the corner: C = Ca (w + dw)(l + dw)

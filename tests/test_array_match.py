@@ -159,3 +159,36 @@ def test_command_fails_without_netlist(tmp_path):
     done = run(tmp_path / "absent.spice", tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# The array inside the drawn MDAC
+# ------------------------------------------------------------------------------
+def mdac_totals(text):
+    netlist = array_match.read_netlist(text, "mdac")
+    return array_match.capacitances(netlist, lambda width, length: UNIT, array_match.MDAC_FEEDBACK)
+
+
+def test_mdac_case_reads_as_the_array():
+    array = array_match.capacitances(array_match.read_netlist((CASES / "array_extracted.spice").read_text()),
+                                     lambda width, length: UNIT)
+    mdac = mdac_totals((CASES / "mdac_extracted.spice").read_text())
+    assert set(mdac) == set(array)
+    for net in array_match.UNITS:
+        assert mdac[net] == pytest.approx(array[net], abs=1e-20)
+    # 0.5 fF more from SUMP to RESP lands on the P side's feedback alone
+    assert mdac["OUTP"] - array["OUTP"] == pytest.approx(0.5e-15, abs=1e-20)
+    assert mdac["OUTN"] == pytest.approx(array["OUTN"], abs=1e-20)
+
+
+def test_mdac_without_feedback_net_fails():
+    text = (CASES / "mdac_extracted.spice").read_text().replace("RESN", "RESX")
+    with pytest.raises(MatchError, match="RESN"):
+        mdac_totals(text)
+
+
+def test_transistor_in_the_array_still_fails():
+    text = (CASES / "array_extracted.spice").read_text().replace(
+        ".ends", "X99 SUMP G VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15\n.ends")
+    with pytest.raises(MatchError, match="no MIM device"):
+        figures_of(text)

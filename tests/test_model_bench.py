@@ -128,6 +128,13 @@ def test_decks_hold_no_absolute_path(tmp_path):
         assert not re.search(r"[\s\"\[=](/[A-Za-z])", text), deck.name
 
 
+def test_drawn_mdac_is_told_from_its_schematic():
+    assert bench.drawn_mdac(case("mdac_extracted.spice"))
+    schematic = ".subckt mdac INP VSS\nXARRAY BP1 SUMP RESP VSS capacitor_array\n.ends mdac\n"
+    assert not bench.drawn_mdac(schematic)
+    assert not bench.drawn_mdac(case("array_extracted.spice"))
+
+
 def test_cells_of_netlist():
     assert bench.cells_of(case("array_extracted.spice")) == {"capacitor_array"}
 
