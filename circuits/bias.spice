@@ -39,7 +39,7 @@ XMN3  VBN VBN VSS VSS         sky130_fd_pr__nfet_01v8     w=6 l=1 nf=1 ad=1.74 a
 * Eight copies, so that while INIT holds CMFB on VBP the loads' 3.2 pF of gate
 * falls from VDD within 50 ns of PD falling.
 XMN4  VBP NB VSS VSS          sky130_fd_pr__nfet_01v8     w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=8 mult=8  $ gm/ID 14.8, L 1, 80 uA
-XMP4  VBP VBP VDD VDD         sky130_fd_pr__pfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8  $ the loads' W, L and current a copy, 80 uA
+XMP4  VBP VBP VDD VDD         sky130_fd_pr__pfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 mult=9  $ the loads' W and L, 8.9 uA a copy, 11% under their density
 
 * ------------------------------------------------------------------------------
 * Input common mode, Vcmi = Vt + 2Vov
