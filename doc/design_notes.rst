@@ -455,3 +455,59 @@ Every thresholds run prints "doAnalyses: Too many iterations without
 convergence" at its first stop (70 ns) and then continues, while the later
 stops report a pause. Neither the thresholds bench nor the model's bench
 treats it as a failure, and its cause was not investigated.
+
+6 Output common mode
+====================
+
+The residue's common mode sat 45 to 78 mV above VCM at the end of P2 (0.962,
+0.945 and 0.978 V at tt, slow_cold and fast_hot in the CI run of ffb8b27),
+and the next stage samples it. The switched-capacitor CMFB holds the output
+common mode at VCM plus the difference between the loads' gate voltage and
+VBP, so VBP must be the voltage that the loads need. The table records each
+attempt. Staircase figures are output_cm_mv from `signoff sim
+signoff/mountfold.toml staircase` at the three corners, OTA and array
+extracted, the other cells schematic. Fixture figures come from the MDAC
+bench run for ten cycles, schematic, where the common mode settles by the
+ninth.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - #
+     - Change
+     - Result
+   * - 1
+     - VBP diode at the loads' W and L (4 um, 0.5 um) and 10 uA a copy, in
+       place of 8 um at L 1. The NMOS boosters' tail, which mirrors VBP,
+       moved to the same size.
+     - Staircase +12.8, +10.6 and +12.2 mV. The operating point of the
+       loop bench, whose CMFB is a DC source, reads -2.8, -1.5 and -4.1 mV,
+       so about 14 mV comes from the switches.
+   * - 2
+     - Sense capacitors doubled to 300 fF (fixture only).
+     - Fixture at fast_hot -30 mV against -12 mV, worse. Withdrawn.
+   * - 3
+     - The CMFB-side switches opened first, BOTTOMGATE on P1E and BIASGATE
+       on P2E (fixture only).
+     - Fixture at fast_hot +23.6 mV, worse. The switched capacitor's
+       voltage jumps by 20 to 35 mV at each phase change whichever side
+       opens first, and the jumps nearly cancel. Withdrawn.
+   * - 4
+     - VBP diode 11% under the loads' density (nine copies at 80 uA), so
+       VBP sits higher by the common-mode shift that the switches add.
+     - Staircase -3.5, -2.0 and -6.2 mV, within 10 mV at every corner.
+
+7 Residue offset
+================
+
+Cf is reset, not sampled, so the OTA's input offset reaches the residue
+times five. The MDAC bench reads the offset at code 4 from the mean error of
+a +0.21 V and a -0.21 V residue after two cycles of INIT, with ten fixed
+mismatch seeds at each corner. At the operating point of the loop bench at tt
+(schematic) the input pair has gm = 3.38 mS and each load 2.83 mS at
+297 uA, so a load's threshold mismatch reaches the input at 0.84 of its
+size. With the pair's 18 um2 a device against the loads' 62 um2, the input
+pair XM1 and XM2 sets most of the offset and the loads XM7 and XM8 the rest.
+The top-plate switches' charge mismatch adds a smaller part. Two seeds at tt
+read -12.3 and +9.7 mV, and four more cycles moved them by under 0.15 mV.
