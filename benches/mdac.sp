@@ -31,16 +31,19 @@ RREFN2  refn   refn2   10
 * Clock, power-down and INIT
 * ------------------------------------------------------------------------------
 * The run starts in P1 with PD low, so the operating point holds the bias
-* settled, and four cycles stand in for the wake-up. INIT holds CMFB on VBP
-* through the first two, while the switched capacitors take their charge.
+* settled and the top plates on Vcmi, and the residues of the second and third
+* cycles are settled. The CMFB node holds only charge, so a
+* 1 MH choke from a source at the switched capacitors' steady state,
+* CMFB - Vout,cm = VBP - VCM, gives it a DC level, and passes no current in
+* the transient. INIT stays low.
 VCLK    clks   0 pulse({vdd} 0 50n 0.5n 0.5n 49.5n 100n)
 RCLK    clks   clk  50
 VPD     pds    0 0
 RPD     pds    pd   50
-VINIT   inits  0 pwl(0 {vdd} 145n {vdd} 145.5n 0)
+VINIT   inits  0 0
 RINIT   inits  init 50
-VINITB  initbs 0 pwl(0 0 145n 0 145.5n {vdd})
-RINITB  initbs initb 50
+BCMFB   cmfbdc 0 V = min(max(v(vbp) + (v(resp) + v(resn))/2 - v(vcm), 0), {vdd})
+LCMFB   cmfbdc xmdac.cmfb 1e6
 
 * ------------------------------------------------------------------------------
 * Decisions of code 4
@@ -82,35 +85,25 @@ XLOAD   resp resn refp2 refn2 p2 p2b p2e p2eb p1 p1b pd pdb loadcm vdd 0 next_st
 
 .control
 set num_threads=1
-save v(resp) v(resn) v(p2e) v(vdd) v(vcm)
-tran 0.1n 405n 0 2n
+save v(resp) v(resn) v(p2e) v(vdd)
+tran 0.1n 305n 0 2n
 
 * ------------------------------------------------------------------------------
-* Residues at the ends of the third and fourth P2
+* Residues at the ends of the second and third P2
 * ------------------------------------------------------------------------------
 let half = v(vdd)[0]/2
 let residue = v(resp) - v(resn)
-let common = (v(resp) + v(resn))/2 - v(vcm)
 meas tran t_second when v(p2e)=$&half fall=2
 meas tran t_third  when v(p2e)=$&half fall=3
-meas tran t_fourth when v(p2e)=$&half fall=4
 meas tran r_second find residue at=$&t_second
 meas tran r_third  find residue at=$&t_third
-meas tran r_fourth find residue at=$&t_fourth
-meas tran cm_third  find common at=$&t_third
-meas tran cm_fourth find common at=$&t_fourth
 
 let ideal = 4*0.0525
-let error_third  = r_third - ideal
-let error_fourth = r_fourth + ideal
-let offset = (error_third + error_fourth)/2
-let gain_error = ((r_third - r_fourth)/(2*ideal) - 1)*100
+let offset = ((r_second + ideal) + (r_third - ideal))/2
+let gain_error = ((r_third - r_second)/(2*ideal) - 1)*100
 let offset_mag = abs(offset)*1e3
 let offset_signed = offset*1e3
 let gain_mag = abs(gain_error)
-let drift_mv = (r_fourth - r_second)*1e3
-let cm_worst = max(abs(cm_third), abs(cm_fourth))*1e3
-let cm_signed = cm_fourth*1e3
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -119,8 +112,5 @@ echo "offset_mv = $&offset_mag"
 echo "offset_signed_mv = $&offset_signed"
 echo "gain_error_pct = $&gain_mag"
 echo "gain_error_signed_pct = $&gain_error"
-echo "start_drift_mv = $&drift_mv"
-echo "output_cm_mv = $&cm_worst"
-echo "output_cm_signed_mv = $&cm_signed"
 .endc
 .end

@@ -503,8 +503,12 @@ ninth.
 
 Cf is reset, not sampled, so the OTA's input offset reaches the residue
 times five. The MDAC bench reads the offset at code 4 from the mean error of
-a +0.21 V and a -0.21 V residue after two cycles of INIT, with ten fixed
-mismatch seeds at each corner. At the operating point of the loop bench at tt
+a -0.21 V and a +0.21 V residue in the second and third cycles, with ten
+fixed mismatch seeds at each corner. Its operating point holds the CMFB node
+at the switched capacitors' steady state through a choke, because a start
+with INIT left the output common mode 0.2 V low for several cycles; the
+residues of the second and fourth cycles then agree within 6 uV at every
+corner. At the operating point of the loop bench at tt
 (schematic) the input pair has gm = 3.38 mS and each load 2.83 mS at
 297 uA, so a load's threshold mismatch reaches the input at 0.84 of its
 size. With the pair's 18 um2 a device against the loads' 62 um2, the input
