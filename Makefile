@@ -36,7 +36,7 @@ flow:
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
-LAYOUTS        := bootstrap capacitor_array ota
+LAYOUTS        := bootstrap capacitor_array ota ota_switches unit_switches
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)

@@ -39,15 +39,8 @@ XNR4  BOTTOMN BIASGATE VBP VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 
 * ------------------------------------------------------------------------------
 * INIT holds CMFB on VBP for the first four clocks after PD, because the
 * switched capacitors alone would take tens of cycles to pull the loads' gates
-* down from VDD. VBP sits low enough (0.46 V at slow_cold) for an NMOS with
-* its gate at VDD.
-XNI   CMFB INIT VBP VSS         sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 370 ohm at 0.46 V, slow_cold
+* down from VDD. VBP sits low enough for an NMOS with its gate at VDD, but it
+* follows VDD up to 0.83 V at fast_hot, which sets the width.
+XNI   CMFB INIT VBP VSS         sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 367 ohm at 0.83 V, fast_hot; 272 ohm at 0.51 V, slow_cold
 
-* ------------------------------------------------------------------------------
-* Estimated wiring
-* ------------------------------------------------------------------------------
-CWTOPP  TOPP  VSS 5f
-CWTOPN  TOPN  VSS 5f
-CWBOTP  BOTTOMP VSS 5f
-CWBOTN  BOTTOMN VSS 5f
 .ends ota_switches
