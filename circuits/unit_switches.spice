@@ -36,9 +36,9 @@ XMidp   down_b  down    VDD   VDD   sky130_fd_pr__pfet_01v8 w=5   l=0.25 ad=1.45
 * ------------------------------------------------------------------------------
 * The PMOS n-well sits on VREFP rather than VDD to remove 0.65 V of body
 * bias, since its gate drive is only 1.15 V.
-XMrpp   BOTP up    VREFP VREFP sky130_fd_pr__pfet_01v8 w=32  l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ to 1.15 V, 0.89 ns to 0.1% at slow_cold
-XMrpn   BOTP down_b   VREFN VSS   sky130_fd_pr__nfet_01v8 w=9   l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ to 0.65 V, 0.84 ns to 0.1% at slow_cold
-XMrnn   BOTN up_b   VREFN VSS   sky130_fd_pr__nfet_01v8 w=9   l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ to 0.65 V, 0.84 ns to 0.1% at slow_cold
-XMrnp   BOTN down    VREFP VREFP sky130_fd_pr__pfet_01v8 w=32  l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ to 1.15 V, 0.89 ns to 0.1% at slow_cold
+XMrpp   BOTP up    VREFP VREFP sky130_fd_pr__pfet_01v8 w=32  l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ to 1.15 V, 0.90 ns to 0.1% at slow_cold, extracted
+XMrpn   BOTP down_b   VREFN VSS   sky130_fd_pr__nfet_01v8 w=9   l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ to 0.65 V, 0.96 ns to 0.1% at slow_cold, extracted
+XMrnn   BOTN up_b   VREFN VSS   sky130_fd_pr__nfet_01v8 w=9   l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ to 0.65 V, 0.96 ns to 0.1% at slow_cold, extracted
+XMrnp   BOTN down    VREFP VREFP sky130_fd_pr__pfet_01v8 w=32  l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ to 1.15 V, 0.90 ns to 0.1% at slow_cold, extracted
 
 .ends unit_switches
