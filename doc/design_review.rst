@@ -359,3 +359,82 @@ found one case in the plan's READY rule. It is recorded here, unfixed.
        either the 8th or the 9th inside it. A gate-level run of the routed
        logic with the kit's timing checks would settle the rule.
      - logic_bench (RTL only), wakeup
+
+6 Review of the stage as built
+==============================
+
+The netlists, benches and layout scripts of the stage as built were read
+again as a designer would, with short benches and clean clones of the
+repository. The table lists each finding with its fix and the run or test
+that covers it. Figures name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 32 25
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R28
+     - serious
+     - The model bench wrote the compiled logic's absolute path into its own
+       staircase deck, and ngspice lowercases a .model line's strings, so
+       in a checkout under a folder named with capitals the logic was not
+       found, READY never rose and the model rows had no value.
+     - The bench links every $ROOT path of a deck into its run folder under
+       the same relative name, and includes the corner's header, netlist
+       and copied files by relative paths.
+     - test_decks_hold_no_absolute_path (decks prepared under a folder
+       named with capitals); .ci/run on a clean clone in such a folder
+   * - R29
+     - serious
+     - The residue's static offset under mismatch was neither measured nor
+       budgeted. Cf is reset, so the OTA's input offset reaches the residue
+       times five.
+     - The MDAC bench reads the offset at code 4 with ten fixed seeds at
+       every corner, against a row of the project's own (at most 50 mV).
+       The staircase prints the residue error with its mean removed, the
+       linearity figure, from five seeds at tt (at most 2 mV). The design
+       notes name the input pair and the loads as the devices that set it.
+     - residue_offset, residue_linearity
+   * - R30
+     - serious
+     - No wiring between the drawn cells existed in any netlist, so the
+       summing-node to output coupling, 0.5% of gain a femtofarad, was
+       missing from every figure.
+     - The switches and bootstraps are drawn, and the MDAC is drawn whole
+       and simulated extracted as one cell in every stage bench.
+     - residue_error, loop_phase_margin and supply_rejection with the drawn
+       MDAC; mdac configuration
+   * - R31
+     - minor
+     - wakeup.py counted a READY that never rose as edge 11, so
+       ready_no_earlier passed without READY.
+     - A READY that never rises within the run is a measurement error.
+     - test_ready_that_never_rises_raises
+   * - R32
+     - minor
+     - The input pair was interdigitated ABAB in one row, so the two
+       devices' centroids sat one finger pair apart.
+     - Two rows of finger pairs, the upper the lower with the devices
+       exchanged. Both devices share one centroid along the rows and lie
+       within one finger pair of each other across them. Each row has a
+       dummy at each end.
+     - ota configuration (LVS, extracted gain 80.8 dB worst, at fast_hot)
+   * - R33
+     - minor
+     - `make staircase` and `make test` failed on a fresh machine without
+       gdstk, NumPy and pytest.
+     - A `packages` target installs them, and every target that imports
+       them depends on it. .ci/run uses the same target.
+     - the README's commands with an empty HOME
+   * - R34
+     - minor
+     - The residue's common mode sat 45 to 78 mV above VCM at the end of
+       P2, and the next stage samples it.
+     - VBP's diode at the loads' W and L, 11% under their density, which
+       also takes up the common-mode shift of the CMFB switches (design
+       notes, Section 6). The staircase prints output_cm_mv.
+     - staircase at every corner; make crossings
