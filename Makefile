@@ -76,7 +76,10 @@ model: logic layout
 	done
 
 # Crossings of the ranges outside CI: slow devices hot, fast devices cold, and
-# fast devices hot at the low supply. Results are recorded in the design notes.
+# fast devices hot at the low supply, then the input at the residue's own
+# common mode, the worst output_cm_mv of the staircase. Results are recorded in
+# the design notes.
+RESIDUE_CM ?= -0.0062
 crossings: logic layout
 	for bench in staircase wakeup; do \
 	    signoff sim signoff/mountfold.toml $$bench --corner slow_cold --at temp=70 \
@@ -85,6 +88,10 @@ crossings: logic layout
 	        --out $(BUILD)/crossings/$$bench-ff-20; \
 	    signoff sim signoff/mountfold.toml $$bench --corner fast_hot --at vdd=1.7 \
 	        --out $(BUILD)/crossings/$$bench-ff-1v7; \
+	done
+	for corner in tt slow_cold fast_hot; do \
+	    signoff sim signoff/mountfold.toml staircase --corner $$corner --at input_cm_shift=$(RESIDUE_CM) \
+	        --out $(BUILD)/crossings/staircase-cm-$$corner; \
 	done
 
 signoff: logic

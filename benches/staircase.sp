@@ -43,9 +43,11 @@ RPD1    pds    pd1  50
 * ------------------------------------------------------------------------------
 * The first level is held until READY has risen on the 8th edge at 710 ns,
 * then one level a cycle, changed in P2 and held through the next sampling
-* instant. Each source is half the differential level about vcm.
-VCMP    cmp    0 {vcm}
-VCMN    cmn    0 {vcm}
+* instant. Each source is half the differential level about vcm, moved by
+* input_cm_shift where a crossing runs the input at another common mode.
+.param input_cm_shift=0
+VCMP    cmp    0 {vcm + input_cm_shift}
+VCMN    cmn    0 {vcm + input_cm_shift}
 VSTP    inps   cmp pwl(0 -0.22375 785n -0.22375 786n -0.21375 885n -0.21375 886n -0.16125 985n -0.16125
 + 986n -0.15125 1085n -0.15125 1086n -0.09875 1185n -0.09875 1186n -0.08875 1285n
 + -0.08875 1286n -0.03625 1385n -0.03625 1386n -0.02625 1485n -0.02625 1486n
