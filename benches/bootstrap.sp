@@ -67,9 +67,11 @@ Itest   0 plate1 pulse(0 10u 5n 0.1n 0.1n 40n {1/fclk})
 
 .control
 set num_threads=1
-save in gate plate1 p1 p1b vdd xboot.top xboot.bottom xboot.control xboot.guard
+save in gate plate1 p1 p1b vdd xboot.top xboot.bottom xboot.hold xboot.control xboot.guard
 option trtol=1
-tran 0.2n 300n
+* Steps of at most 20 ps resolve the kicks at the phase edges, which the
+* default steps read up to 8 mV low.
+tran 0.2n 300n 0 20p
 
 * ------------------------------------------------------------------------------
 * On-resistance late in each P1
@@ -87,42 +89,67 @@ let ron_max  = max(ron_low, max(ron_mid, ron_high))
 let boost    = gate_high - in_high
 
 * ------------------------------------------------------------------------------
-* Stress, every terminal pair that shares a device
+* Stress, every terminal pair of every device
 * ------------------------------------------------------------------------------
-* The unit switch's gate to bulk (GATE to VSS) is the only pair left out.
+* Checked against circuits/bootstrap.spice device by device, each pair listed
+* once under the first device that has it, then the isolated p-wells against
+* the deep n-well and unit 1's input switch. The unit switch's gate to bulk
+* (GATE to VSS) is the only pair left out. Wells against the substrate are
+* junctions, not device pairs.
 let top     = v(xboot.top)
 let bottom  = v(xboot.bottom)
+let hold    = v(xboot.hold)
 let control = v(xboot.control)
 let guard   = v(xboot.guard)
-let pairs     = vector(28)
+let pairs     = vector(33)
+* Xboost
 let pairs[0]  = vecmax(abs(top - bottom))
+* XMcharge
 let pairs[1]  = vecmax(abs(v(vdd) - v(gate)))
 let pairs[2]  = vecmax(abs(v(vdd) - top))
 let pairs[3]  = vecmax(abs(v(gate) - top))
-let pairs[4]  = vecmax(abs(bottom - v(p1b)))
+* XMbottom
+let pairs[4]  = vecmax(abs(bottom - hold))
 let pairs[5]  = vecmax(abs(bottom))
-let pairs[6]  = vecmax(abs(v(p1b)))
-let pairs[7]  = vecmax(abs(v(gate) - control))
-let pairs[8]  = vecmax(abs(control - top))
-let pairs[9]  = vecmax(abs(v(in) - v(gate)))
-let pairs[10] = vecmax(abs(v(in) - bottom))
-let pairs[11] = vecmax(abs(v(gate) - bottom))
-let pairs[12] = vecmax(abs(control - bottom))
-let pairs[13] = vecmax(abs(control - v(p1)))
-let pairs[14] = vecmax(abs(control))
-let pairs[15] = vecmax(abs(v(p1) - bottom))
-let pairs[16] = vecmax(abs(v(p1)))
-let pairs[17] = vecmax(abs(v(gate) - guard))
-let pairs[18] = vecmax(abs(v(vdd) - guard))
-let pairs[19] = vecmax(abs(guard - v(p1b)))
-let pairs[20] = vecmax(abs(guard))
-let pairs[21] = vecmax(abs(v(in) - v(plate1)))
-let pairs[22] = vecmax(abs(v(gate) - v(plate1)))
-let pairs[23] = vecmax(abs(v(in)))
-let pairs[24] = vecmax(abs(v(plate1)))
-let pairs[25] = vecmax(abs(v(vdd) - bottom))
-let pairs[26] = vecmax(abs(v(vdd) - v(p1)))
-let pairs[27] = vecmax(abs(v(vdd) - v(p1b)))
+let pairs[6]  = vecmax(abs(hold))
+* XMholdp
+let pairs[7]  = vecmax(abs(hold - v(p1)))
+let pairs[8]  = vecmax(abs(v(vdd) - hold))
+let pairs[9]  = vecmax(abs(v(vdd) - v(p1)))
+* XMholdn
+let pairs[10] = vecmax(abs(hold - guard))
+let pairs[11] = vecmax(abs(guard))
+* XMcancel
+let pairs[12] = vecmax(abs(hold - v(p1b)))
+let pairs[13] = vecmax(abs(v(vdd) - v(p1b)))
+* XMpass
+let pairs[14] = vecmax(abs(v(gate) - control))
+let pairs[15] = vecmax(abs(control - top))
+* XMinput
+let pairs[16] = vecmax(abs(v(in) - v(gate)))
+let pairs[17] = vecmax(abs(v(in) - bottom))
+let pairs[18] = vecmax(abs(v(gate) - bottom))
+* XMstart
+let pairs[19] = vecmax(abs(control - v(p1)))
+let pairs[20] = vecmax(abs(control - bottom))
+let pairs[21] = vecmax(abs(v(p1) - bottom))
+* XMhigh
+let pairs[22] = vecmax(abs(v(vdd) - control))
+* XMcontrolcap
+let pairs[23] = vecmax(abs(control))
+* XMguard
+let pairs[24] = vecmax(abs(v(gate) - guard))
+let pairs[25] = vecmax(abs(v(vdd) - guard))
+* XMpull
+let pairs[26] = vecmax(abs(guard - v(p1b)))
+let pairs[27] = vecmax(abs(v(p1b)))
+* bottom's p-well against the deep n-well (guard's is XMguard's gate to body)
+let pairs[28] = vecmax(abs(v(vdd) - bottom))
+* unit 1's input switch
+let pairs[29] = vecmax(abs(v(in) - v(plate1)))
+let pairs[30] = vecmax(abs(v(gate) - v(plate1)))
+let pairs[31] = vecmax(abs(v(in)))
+let pairs[32] = vecmax(abs(v(plate1)))
 let vmax_stress = vecmax(pairs)
 meas tran gate_peak max v(gate) from=0 to=300n
 

@@ -24,6 +24,14 @@ DEEP_GAP     = 800    # VSS block to the deep n-well's ring
 CAP_GAP      = 1600   # MIM plate to the transistor column
 WELL_OVERLAP = 250    # VDD block's n-well over the deep n-well's ring, implants 410 apart
 GATE_BUS     = 15000  # met4, between the NMOS block and the deep n-well
+P1_LIFT      = 600    # P1's met4 bus above the VDD block's gate bars
+HOLD_BUS     = 24700  # met4, hold's two drivers in the VDD block
+P1B_BUS      = 26300  # met4, P1B to the cancelling device
+COLUMN       = 15830  # transistor column
+INPUTS       = 6800   # input switches' well, so that the guard well and P1B's lane stay put
+
+# The MDAC places seven copies against this outline and its pins.
+OUTLINE      = (40610, 30585)
 
 # A copy placed against the right edge brings its MIM plate within 700 nm,
 # so the riser on the deep n-well's ring keeps 1.2 um from it.
@@ -60,17 +68,17 @@ class Plan:
 
 
 def floorplan(d):
-    charge = Block("p", "top", [[island(d["XMcharge"], fingers(d["XMpass"], 2), top="control")]])
-    low = Block("n", "VSS", [[island(fingers(d["XMbottom"], 4)), island(d["XMholdn"], narrow=True), island(d["XMpull"])]])
-    inputs = Block("n", "bottom", [[island(d["XMinput"]), island(d["XMstart"], narrow=True)]])
+    charge = Block("p", "top", [[island(d["XMcharge"], d["XMpass"], top="control")]])
+    low = Block("n", "VSS", [[island(fingers(d["XMbottom"], 8)), island(d["XMcontrolcap"]), island(d["XMholdn"]), island(d["XMpull"])]])
+    inputs = Block("n", "bottom", [[island(d["XMinput"]), island(d["XMstart"], narrow=True)]], INPUTS)
     guard = Block("n", "guard", [[island(fingers(d["XMguard"], 2))]])
     deep = Deep([inputs, guard])
-    high = Block("p", "VDD", [[island(d["XMhigh"]), island(d["XMholdp"], narrow=True)]])
+    high = Block("p", "VDD", [[island(fingers(d["XMhigh"], 2)), island(d["XMcancel"], narrow=True), island(d["XMholdp"], narrow=True)]])
 
     # column beside the capacitor, from the VSS strap up
     mim = d["Xboost"]
     left = CAP_RIM + mim.width + CAP_RIM + CAP_GAP
-    column = max(block.w for block in (charge, low, deep, high))
+    column = max(COLUMN, *(block.w for block in (charge, low, deep, high)))
     y = STRAP + GAP // 2
     charge.place(left + (column - charge.w) // 2, y)
     y += charge.h + GAP
@@ -82,7 +90,10 @@ def floorplan(d):
     high.place(left + (column - high.w) // 2, deep.y + deep.h - WELL_OVERLAP)
     height = high.y + high.h + GAP // 2 + STRAP
     cap_y = grid((height - mim.length) / 2, 10)
-    return Plan(charge, low, deep, high, (mim, CAP_RIM, cap_y), left, left + column + SIDE, height)
+    width = left + column + SIDE
+    if (width, height) != OUTLINE:
+        raise ValueError(f"outline {width} x {height} nm, not {OUTLINE[0]} x {OUTLINE[1]}")
+    return Plan(charge, low, deep, high, (mim, CAP_RIM, cap_y), left, width, height)
 
 
 # ------------------------------------------------------------------------------
@@ -91,38 +102,44 @@ def floorplan(d):
 # Met3 riser columns from the transistor column's left edge. Columns closer
 # than 800 nm never share a height. P1 rises alone at the right and reaches
 # its gates on met4 buses, because 900 nm beside the hold or control riser it
-# couples 0.1 fF/um into nodes that its edges already kick past the rails.
+# couples 0.1 fF/um into nodes that its edges already kick. For the same
+# reason guard climbs to its well away from P1B's riser.
 LANES = {
-    "bottom input": 2170,
-    "VSS":          2220,
-    "bottom":       2520,
-    "IN":           3320,
-    "GATE input":   4220,
-    "hold bar":     4420,
-    "VDD high":     4920,
-    "control":      5320,
-    "top":          6120,
-    "GATE":         6920,
-    "P1 hold":      8320,
-    "hold":         9220,
-    "VDD charge":   9420,
-    "GATE guard":   10820,
-    "P1":           11720,
-    "VSS right":    12420,
-    "VDD guard":    12620,
-    "guard":        13020,
-    "P1B":          14270,
+    "bottom input":  2170,
+    "VSS":           2220,
+    "bottom":        2520,
+    "IN":            3320,
+    "GATE input":    4220,
+    "hold bar":      4420,
+    "VDD high":      4920,
+    "control":       5920,
+    "P1 high":       6000,
+    "P1 start":      6720,
+    "GATE":          6920,
+    "hold":          8200,
+    "top":           8320,
+    "P1B cancel":    9000,
+    "VDD charge":    9420,
+    "hold high":     10000,
+    "GATE guard":    10820,
+    "hold switch":   10955,
+    "P1":            11720,
+    "guard well":    11800,
+    "VSS right":     12420,
+    "VDD guard":     12620,
+    "guard":         13300,
+    "P1B":           14270,
 }
 
 
 def wire(drawing, plan):
     lane = {name: plan.left + offset for name, offset in LANES.items()}
     charge = plan.charge.islands[0]
-    bottom_switch, hold_switch, pull = plan.low.islands
+    bottom_switch, control_cap, hold_switch, pull = plan.low.islands
     inputs, guard = plan.deep.blocks
     input_switch, start = inputs.islands
     guard_switch = guard.islands[0]
-    high, hold_high = plan.high.islands
+    high, cancel, hold_high = plan.high.islands
     mim, mx, my = plan.cap
     height, width = plan.height, plan.width
     strap_vss, strap_vdd = STRAP // 2, height - STRAP // 2
@@ -152,29 +169,31 @@ def wire(drawing, plan):
     connect(drawing, "IN", [Point(lane["IN"], PAD // 2, 3), on_track(input_switch, "IN", lane["IN"])])
     drawing.label("IN", MET3, lane["IN"], PAD // 2)
 
-    # control: pass gate, start switch, high pull-up
-    connect(drawing, "control", [on_bar(charge, "control", lane["control"]), on_track(start, "control", lane["control"]),
-                                 on_track(high, "control", lane["control"])])
+    # control: pass gate, its capacitor, start switch, high pull-up
+    connect(drawing, "control", [on_bar(charge, "control", lane["control"]), on_bar(control_cap, "control", lane["control"]),
+                                 on_track(start, "control", lane["control"]), on_track(high, "control", lane["control"])])
     drawing.label("control", MET3, lane["control"], start.track("control"))
 
-    # hold: its two drivers and the bottom switch's gate
-    connect(drawing, "hold", [on_bar(bottom_switch, "hold", lane["hold bar"]), on_track(hold_switch, "hold", lane["hold"]),
-                              on_track(hold_high, "hold", lane["hold"])], bottom_switch.bar_y("hold"))
-    drawing.label("hold", MET3, lane["hold"], hold_switch.track("hold"))
+    # hold: the bottom switch's gate and both drivers
+    connect(drawing, "hold", [on_bar(bottom_switch, "hold", lane["hold bar"]), on_track(hold_switch, "hold", lane["hold switch"]),
+                              on_track(cancel, "hold", lane["hold"])], bottom_switch.bar_y("hold"))
+    connect(drawing, "hold", [on_track(cancel, "hold", lane["hold"]), on_track(hold_high, "hold", lane["hold high"])], HOLD_BUS)
+    drawing.label("hold", MET3, lane["hold switch"], hold_switch.track("hold"))
 
-    # guard: pull-down drain and the guard well's ring
-    connect(drawing, "guard", [on_track(pull, "guard", lane["guard"]), on_ring(lane["guard"], ring_side(guard, "bottom"))])
+    # guard: the hold switch's gate, the pull-down's drain and the guard well's ring
+    connect(drawing, "guard", [on_track(pull, "guard", lane["guard"]), on_bar(hold_switch, "guard", lane["guard well"]),
+                               on_ring(lane["guard well"], ring_side(guard, "bottom"))], hold_switch.bar_y("guard"))
     drawing.label("guard", MET3, lane["guard"], pull.track("guard"))
 
     # P1 and P1B from the top edge
     x = lane["P1"]
-    levels = [hold_switch.bar_y("P1"), start.bar_y("P1"), hold_high.bar_y("P1")]
+    levels = [start.bar_y("P1"), hold_high.bar_y("P1")]
     connect(drawing, "P1", [Point(x, height - PAD // 2, 3)] + [Point(x, y, 3) for y in levels])
-    connect(drawing, "P1", [Point(x, levels[0], 3), on_bar(hold_switch, "P1", lane["P1 hold"])], levels[0])
-    connect(drawing, "P1", [Point(x, levels[1], 3), on_bar(start, "P1")], levels[1])
-    connect(drawing, "P1", [Point(x, levels[2], 3), on_bar(hold_high, "P1"), on_bar(high, "P1")], levels[2])
+    connect(drawing, "P1", [Point(x, levels[0], 3), on_bar(start, "P1", lane["P1 start"])], levels[0])
+    connect(drawing, "P1", [Point(x, levels[1], 3), on_bar(hold_high, "P1"), on_bar(high, "P1", lane["P1 high"])], levels[1] + P1_LIFT)
     drawing.label("P1", MET3, lane["P1"], height - PAD // 2)
     connect(drawing, "P1B", [Point(lane["P1B"], height - PAD // 2, 3), on_bar(pull, "P1B", lane["P1B"])])
+    connect(drawing, "P1B", [Point(lane["P1B"], P1B_BUS, 3), on_bar(cancel, "P1B", lane["P1B cancel"])], P1B_BUS)
     drawing.label("P1B", MET3, lane["P1B"], height - PAD // 2)
 
     # VDD: strap, both rings of the deep n-well and the VDD block, the charge switch and the guard's gate
@@ -186,14 +205,15 @@ def wire(drawing, plan):
     drawing.box(MET4, 0, height - STRAP, width, height, "VDD")
     drawing.label("VDD", MET4, STRAP, strap_vdd)
 
-    # VSS: the NMOS block's ring down to the strap. The hold switch sits
-    # between two islands, so its source track reaches no ring: its outer
-    # stripe runs on in met1 to the ring's bottom side.
+    # VSS: the NMOS block's ring down to the strap. The control capacitor and
+    # the hold switch sit between two islands, so their source tracks reach
+    # no ring: each outer stripe runs on in met1 to the ring's bottom side.
     low = ring_side(plan.low, "bottom")
-    if hold_switch.stripes[0] != "VSS":
-        raise ValueError("the hold switch's outer stripe must be VSS")
-    x = hold_switch.stripe_x(0)
-    drawing.box(MET1, x - 145, low, x + 145, hold_switch.y + hold_switch.tracks["VSS"][0])
+    for inner in (control_cap, hold_switch):
+        if inner.stripes[0] != "VSS":
+            raise ValueError("an inner island's outer stripe must be VSS")
+        x = inner.stripe_x(0)
+        drawing.box(MET1, x - 145, low, x + 145, inner.y + inner.tracks["VSS"][0])
     for x in (lane["VSS"], lane["VSS right"]):
         connect(drawing, "VSS", [on_ring(x, low), Point(x, strap_vss, 4)], strap_vss)
     drawing.box(MET4, 0, 0, width, STRAP, "VSS")
