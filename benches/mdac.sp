@@ -45,10 +45,11 @@ RINIT   inits  init 50
 BCMFB   cmfbdc 0 V = min(max(v(vbp) + (v(resp) + v(resn))/2 - v(vcm), 0), {vdd})
 LCMFB   cmfbdc xmdac.cmfb 1e6
 
-* The outputs start from VCM and the summing nodes near Vcmi, because under
-* mismatch the solver otherwise fails to find the operating point and falls
-* back to a slow transient one.
+* The outputs start from VCM and the summing nodes near Vcmi, with more DC
+* iterations, because under mismatch the solver otherwise fails to find the
+* operating point and falls back, again and again, to transient ones.
 .nodeset v(resp)={vcm} v(resn)={vcm} v(xmdac.sump)=1 v(xmdac.sumn)=1
+.option itl1=500 itl2=500
 
 * ------------------------------------------------------------------------------
 * Decisions of code 4
