@@ -36,7 +36,7 @@ flow:
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
-LAYOUTS        := bootstrap capacitor_array ota ota_switches unit_switches
+LAYOUTS        := bootstrap capacitor_array ota ota_switches unit_switches mdac
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
@@ -44,10 +44,18 @@ layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 $(BUILD)/gds/%.gds: layout/%.py layout/primitives.py circuits/%.spice | packages
 	$(PYTHON) $< $@
 
+# The MDAC places its children's GDS, read from beside its own
+MDAC_CHILDREN := capacitor_array ota ota_switches unit_switches bootstrap
+$(BUILD)/gds/mdac.gds: $(MDAC_CHILDREN:%=$(BUILD)/gds/%.gds) $(MDAC_CHILDREN:%=layout/%.py)
+
 pictures: $(LAYOUTS:%=doc/%.png)
 
 doc/%.png: $(BUILD)/gds/%.gds layout/picture.py
 	$(KLAYOUT_PYTHON) layout/picture.py $< $@
+
+# The MDAC is five times as tall as it is wide, so its picture is drawn narrower
+doc/mdac.png: $(BUILD)/gds/mdac.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py --width 240 $< $@
 
 # ------------------------------------------------------------------------------
 # Design tables
