@@ -9,9 +9,9 @@ PACKAGES := gdstk numpy pytest
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-.PHONY: all packages logic layout pictures gmid test logic-bench flow staircase model crossings signoff clean
+.PHONY: all packages logic layout extracted pictures gmid test logic-bench flow staircase model crossings signoff clean
 
-all: logic layout
+all: logic layout extracted
 
 # The Python packages that the layout scripts, benches and tests import
 packages: $(BUILD)/packages.stamp
@@ -48,6 +48,13 @@ $(BUILD)/gds/%.gds: layout/%.py layout/primitives.py circuits/%.spice | packages
 MDAC_CHILDREN := capacitor_array ota ota_switches unit_switches bootstrap
 $(BUILD)/gds/mdac.gds: $(MDAC_CHILDREN:%=$(BUILD)/gds/%.gds) $(MDAC_CHILDREN:%=layout/%.py)
 
+# The MDAC's extraction for the stage benches, its parallel fingers merged
+extracted: $(BUILD)/extracted/mdac_merged.spice
+
+$(BUILD)/extracted/mdac_merged.spice: $(BUILD)/gds/mdac.gds layout/merged.py $(wildcard circuits/*.spice)
+	signoff extract signoff/mdac.toml mdac
+	$(PYTHON) layout/merged.py $(BUILD)/extracted/mdac.spice $@
+
 pictures: $(LAYOUTS:%=doc/%.png)
 
 doc/%.png: $(BUILD)/gds/%.gds layout/picture.py
@@ -74,11 +81,11 @@ test: packages
 logic-bench:
 	sh logic/tb/run.sh
 
-staircase: logic layout
+staircase: logic layout extracted
 	signoff sim signoff/mountfold.toml staircase --corner tt
 
 # The error model at the three corners, each bench with its own staircase
-model: logic layout
+model: logic layout extracted
 	for corner in tt slow_cold fast_hot; do \
 	    signoff sim signoff/mountfold.toml model --corner $$corner --out $(BUILD)/model/$$corner; \
 	done
@@ -88,7 +95,7 @@ model: logic layout
 # common mode, the worst output_cm_mv of the staircase. Results are recorded in
 # the design notes.
 RESIDUE_CM ?= -0.0062
-crossings: logic layout
+crossings: logic layout extracted
 	for bench in staircase wakeup; do \
 	    signoff sim signoff/mountfold.toml $$bench --corner slow_cold --at temp=70 \
 	        --out $(BUILD)/crossings/$$bench-ss-70; \
@@ -102,7 +109,7 @@ crossings: logic layout
 	        --out $(BUILD)/crossings/staircase-cm-$$corner; \
 	done
 
-signoff: logic
+signoff: logic layout extracted
 	signoff run signoff/mountfold.toml
 
 clean:
