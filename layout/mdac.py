@@ -35,7 +35,7 @@ SUM_PAD      = 1700    # the legs' met4 landing above the OTA's origin, between 
 SUM_FROM     = 66000   # each run leaves its strap at the upper summing bus, which both straps cover
 OUT_TAP      = 49990   # array's middle VSS track, where each output leaves through the Cf straps
 CF_STRAP     = 750     # met2 joining each side's Cf bottom plates, in from the array's edge
-SWITCH_STACK = 300     # via stacks onto the OTA switches' side pins, out from their edge
+SWITCH_STACK = 400     # via stacks onto the OTA switches' side pins, out from their edge
 WALL         = 3000    # VSS met4 beside the OTA switches, out from their edge
 BOOT_GAP     = 2000    # between two bootstraps of a row
 PHASE_BAR    = 250     # P1B line under the input bootstraps, on met3
@@ -61,9 +61,9 @@ GATE_BOOTS = [(("BOTTOMGATE", "VBP", -1), ("BIASGATE", "VBP", 1)),
               (("TOPGATE", "VCMI", 0),)]
 
 # OTA switches' bottom pads: channel track from the top, and the side each leaves on
-SWITCH_BOTTOM = {"BOTTOMGATE": (0, -1), "BIASGATE": (0, 1), "CMFB": (1, -1), "VCM": (1, 1), "REFGATE": (2, 1),
-                 "VBP": (3, 1), "INIT": (4, 1)}
-SWITCH_TOP = {"SHORTGATE": (0, -1), "TOPGATE": (0, 1), "VCMI": (1, -1)}
+SWITCH_BOTTOM = {"BOTTOMGATE": (0, -1), "BIASGATE": (0, 1), "CMFB": (1, -1), "VCM": (1, 1), "SHORTGATE": (2, -1),
+                 "REFGATE": (2, 1), "VBP": (3, -1), "INIT": (3, 1)}
+SWITCH_TOP = {"TOPGATE": (0, 1), "VCMI": (1, -1)}
 EDGE_PINS = ("VCM", "VCMI", "INIT")
 SWITCH_SIDES = {-1: (("OUTP", "out"), ("TOPP", "TOPP"), ("BOTTOMP", "BOTTOMP")),
                 1: (("OUTN", "out"), ("TOPN", "TOPN"), ("BOTTOMN", "BOTTOMN"))}
@@ -268,24 +268,26 @@ def summing(drawing, plan):
     strap = max(abs(array.pin("SUMP")[0]), abs(array.pin("SUMN")[0]))
     pad = core.y + SUM_PAD
     pins = {name: switches.shape(MET4, *switches.pin(name)) for name in ("SUMP", "SUMN")}
-    run = max((box[1] + box[3]) // 2 for box in pins.values())
+    if pins["SUMP"][1::2] != pins["SUMN"][1::2]:
+        raise SystemExit("the OTA switches' summing-node pins are not at one height")
+    run = (pins["SUMP"][1] + pins["SUMP"][3]) // 2
     half = TOP_WIDTH // 2
     for name, sign in (("SUMP", -1), ("SUMN", 1)):
         _, bar_y = core.pin(name)
         x = sign * SUM_DROP
         core.shape(MET1, x, bar_y)
         pin = pins[name]
-        edge = pin[0] if sign < 0 else pin[2]
+        edge = switches.box()[0] if sign < 0 else switches.box()[2]
         tap = edge + sign * (VIA4_PAD // 2 - 100)
         for box in ((strap - half, array.y + SUM_FROM, strap + half, run + half),
                     (abs(tap), run - half, strap + half, run + half),
                     (SUM_LEG - half, run - half, SUM_LEG + half, pad)):
             drawing.box(MET5, *mirror(box, sign))
 
-        # onto the OTA switches' pin, with a met4 jog where that pin sits lower than the other side's
+        # onto the OTA switches' pin
         via4(drawing, tap, run, name)
         inner, outer = edge - sign * 100, edge + sign * 500
-        drawing.box(MET4, min(inner, outer), min(pin[1], run), max(inner, outer), max(pin[3], run), name)
+        drawing.box(MET4, min(inner, outer), pin[1], max(inner, outer), pin[3], name)
 
         # onto the gate bar, with a met4 jog between the OTA's VSS and PD buses
         via4(drawing, sign * SUM_LEG, pad, name)
@@ -340,7 +342,7 @@ def side_pin(drawing, plan, name, x_from, layer, holes):
     """A met1 track from a lane, or a met2 branch of one, at the pin's height, up to met4 beside the switches and onto their pin."""
     pin = plan.switches.shape(MET4, *plan.switches.pin(name))
     sign = -1 if pin[0] < 0 else 1
-    edge = pin[0] if sign < 0 else pin[2]
+    edge = plan.switches.box()[0] if sign < 0 else plan.switches.box()[2]
     x, y = edge + sign * SWITCH_STACK, (pin[1] + pin[3]) // 2
     if layer == 1:
         to_lane(drawing, x, x_from, y)
@@ -383,7 +385,7 @@ def ota_switches(drawing, plan, holes):
 
     # VSS walls on met4 beside the switches, between each side's output pin and summing-node landing
     sums = {sign: switches.shape(MET4, *switches.pin(name)) for sign, name in ((-1, "SUMP"), (1, "SUMN"))}
-    landing = max(box[1] + box[3] for box in sums.values()) // 2 - VIA4_PAD // 2
+    landing = (sums[-1][1] + sums[-1][3]) // 2 - VIA4_PAD // 2
     for sign, name in ((-1, "OUTP"), (1, "OUTN")):
         out = switches.shape(MET4, *switches.pin(name))
         low, high = out[3] + WIDE_SPACE, min(sums[sign][1], landing) - WIDE_SPACE

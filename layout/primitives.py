@@ -343,6 +343,62 @@ class Narrow(Island):
 
 
 @dataclass
+class Paired(Island):
+    """An island that is its own mirror image: a net and the net facing it across the middle share one track height,
+    each on its own half, from its end of the island to its innermost stripe. A net facing itself keeps a full track."""
+
+    def __post_init__(self):
+        super().__post_init__()
+        if self.width >= BANDED:
+            raise ValueError("a paired island is drawn without bands")
+        if self.gates != self.gates[::-1]:
+            raise ValueError(f"gates {self.gates} are not their own mirror image")
+        self.mirror = {}
+        for net, other in zip(self.stripes, reversed(self.stripes)):
+            if self.mirror.setdefault(net, other) != other:
+                raise ValueError(f"{net} faces both {self.mirror[net]} and {other}")
+        nets = list(dict.fromkeys(self.stripes))
+        if self.order:
+            nets.sort(key=self.order.index)
+        rows = [net for net in nets if nets.index(self.mirror[net]) >= nets.index(net)]
+        step = self.width // len(rows)
+        height = min(step - TRACK_GAP, 2000) // 10 * 10
+        for index, net in enumerate(rows):
+            middle = grid(self.width - step * index - step / 2)
+            self.tracks[net] = self.tracks[self.mirror[net]] = (middle - height // 2, middle + height // 2)
+
+    def extent(self, net):
+        """Left and right ends of the net's track, in island coordinates."""
+        left, right = -self.reach[0], self.span + self.reach[1]
+        if self.mirror[net] == net:
+            return left, right
+        # The track stops 55 past its via1 cuts where they sit 85 or more in from its long edges, else 85 past.
+        low, high = self.tracks[net]
+        rows = max(1, (high - low - 110 - 150) // 320 + 1)
+        inset = (high - low - 110 - (rows - 1) * 320 - 150) // 2 + 55
+        past = 75 + (55 if inset >= 85 else 85)
+        columns = [index for index, stripe in enumerate(self.stripes) if stripe == net]
+        if columns[-1] < len(self.stripes) // 2:
+            return left, self.stripe_x(columns[-1]) - self.x + past
+        return self.stripe_x(columns[0]) - self.x - past, right
+
+    def draw(self, drawing):
+        super().draw(drawing)
+
+        # the full-length tracks come last: those of paired nets are cut back to their own half
+        drawn = drawing.cell.polygons[-len(self.tracks):]
+        for (net, (low, high)), polygon in zip(self.tracks.items(), drawn):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            expected = (self.x - self.reach[0], self.y + low, self.x + self.span + self.reach[1], self.y + high)
+            if polygon.layer != MET2[0] or tuple(round(v * 1000) for v in (x0, y0, x1, y1)) != expected:
+                raise RuntimeError(f"{net}: the island's track is not where a paired island expects it")
+            if self.mirror[net] != net:
+                drawing.cell.remove(polygon)
+                left, right = self.extent(net)
+                drawing.box(MET2, self.x + left, self.y + low, self.x + right, self.y + high)
+
+
+@dataclass
 class Strap:
     """A tap bar across a block, joining its ring at both ends, to keep every diffusion near a tap."""
     kind: str = "p"
