@@ -65,6 +65,10 @@ def read_netlist(text, cell=CELL):
     for line in logical_lines(text):
         words = line.split()
         key = words[0].lower()
+        if cell.lower() != CELL:
+            # Magic writes the MDAC's inner nets in lower case; SPICE names are not case-sensitive
+            words = [words[0], *(word if "=" in word or word.lower().startswith("sky130") else word.upper()
+                                 for word in words[1:])]
         if key == ".subckt":
             if words[1].lower() == cell.lower():
                 if ports is not None:

@@ -1,10 +1,11 @@
 * the drawn MDAC in Magic's extracted form: the array's case with its outputs
-* as RESP and RESN, the bottom plates as inner nets, and transistors beside it
+* as RESP and RESN, the bottom plates as inner nets, two of them in lower
+* case as Magic writes them, and transistors beside it
 .subckt mdac INP INN GATEP GATEN RESP RESN D1 P1 P2 VREFP VREFN VCMI VDD VSS
 X100 INP GATEP BP1 VSS sky130_fd_pr__nfet_01v8 ad=0.87 pd=6.58 as=0.87 ps=6.58 w=3 l=0.15
 X101 BP1 UP VREFP VREFP sky130_fd_pr__pfet_01v8 ad=9.28 pd=64.58 as=9.28 ps=64.58 w=32 l=0.15
 X102 SUMP TOPGATE VCMI VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.15
-X0 SUMP BP1 sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
+X0 sump bp1 sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
 X1 SUMP BP2 sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
 X2 SUMP BP3 sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
 X3 SUMP BP4 sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
@@ -12,7 +13,7 @@ X4 SUMP BP5 sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
 X5 SUMP BP6 sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
 X6 SUMP BP7 sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
 X7 SUMP BP8 sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
-X8 SUMN BN1 sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
+X8 sumn bn1 sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
 X9 SUMN BN2 sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
 X10 SUMN BN3 sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
 X11 SUMN BN4 sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
