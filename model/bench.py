@@ -97,11 +97,22 @@ def linked(text, folder):
     return re.sub(r"\$ROOT/([^\s\"\]]+)", link, text)
 
 
-def localized(source, header, netlist, folder, cells):
+def flattened(text):
+    """Probes into the MDAC's children as the extracted MDAC names them.
+
+    The drawn MDAC is one flat netlist whose inner nets are named as in its
+    schematic with the child's instance joined by an underscore, so
+    XMDAC.XOTA.SOURCEP is XMDAC.XOTA_SOURCEP there.
+    """
+    return re.sub(r"\b(xmdac)\.(x\w+)\.(\w+)", r"\1.\2_\3", text, flags=re.I)
+
+
+def localized(source, header, netlist, folder, cells, flat=False):
     """A project deck rewritten to run on the corner's header and netlist.
 
     Includes of listed cells are dropped. Other included files are copied
-    into the run folder, and every path in the deck is relative to it.
+    into the run folder, and every path in the deck is relative to it. With
+    flat, probes into the MDAC's children follow its extracted names.
     """
     lines = Path(source).read_text().splitlines()
     body = [f'.include "{os.path.relpath(header, folder)}"', f'.include "{os.path.relpath(netlist, folder)}"']
@@ -115,7 +126,8 @@ def localized(source, header, netlist, folder, cells):
             continue
         (folder / path.name).write_text(linked((ROOT / path).read_text(), folder))
         body.append(f'.include "{path.name}"')
-    return "\n".join([lines[0], *body]) + "\n"
+    text = "\n".join([lines[0], *body]) + "\n"
+    return flattened(text) if flat else text
 
 
 @dataclass
@@ -125,11 +137,12 @@ class Simulator:
     netlist: str
     cells:   set
     seconds: dict = field(default_factory=dict)
+    flat:    bool = False
 
     def run(self, name, source):
         """Run one deck in the run folder and return its log."""
         deck = self.folder / f"{name}.sp"
-        deck.write_text(localized(source, self.header, self.netlist, self.folder, self.cells))
+        deck.write_text(localized(source, self.header, self.netlist, self.folder, self.cells, self.flat))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=self.folder)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -193,7 +206,8 @@ def environment():
 def measure(corner):
     folder = Path(corner["dir"])
     netlist_text = Path(corner["netlist"]).read_text()
-    simulator = Simulator(folder, corner["header"], corner["netlist"], cells_of(netlist_text))
+    simulator = Simulator(folder, corner["header"], corner["netlist"], cells_of(netlist_text),
+                          flat=drawn_mdac(netlist_text))
     figures = {}
 
     total, device_sigma = array_capacitances(netlist_text, corner["header"], folder)

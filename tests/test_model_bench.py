@@ -128,6 +128,12 @@ def test_decks_hold_no_absolute_path(tmp_path):
         assert not re.search(r"[\s\"\[=](/[A-Za-z])", text), deck.name
 
 
+def test_probes_into_the_drawn_mdac_follow_its_extracted_names():
+    deck = "let loop = v(XMDAC.XOTA.SOURCEP) / v(xmdac.sump)\nsave v(x1.xcore.xmdac.xota.drainp)\n"
+    assert bench.flattened(deck) == ("let loop = v(XMDAC.XOTA_SOURCEP) / v(xmdac.sump)\n"
+                                     "save v(x1.xcore.xmdac.xota_drainp)\n")
+
+
 def test_drawn_mdac_is_told_from_its_schematic():
     assert bench.drawn_mdac(case("mdac_extracted.spice"))
     schematic = ".subckt mdac INP VSS\nXARRAY BP1 SUMP RESP VSS capacitor_array\n.ends mdac\n"
