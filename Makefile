@@ -60,9 +60,13 @@ pictures: $(LAYOUTS:%=doc/%.png)
 doc/%.png: $(BUILD)/gds/%.gds layout/picture.py
 	$(KLAYOUT_PYTHON) layout/picture.py $< $@
 
-# The MDAC is five times as tall as it is wide, so its picture is drawn narrower
+# The MDAC and the unit switches are four and five times as tall as they are
+# wide, so their pictures are drawn narrower
 doc/mdac.png: $(BUILD)/gds/mdac.gds layout/picture.py
 	$(KLAYOUT_PYTHON) layout/picture.py --width 240 $< $@
+
+doc/unit_switches.png: $(BUILD)/gds/unit_switches.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py --width 160 $< $@
 
 # ------------------------------------------------------------------------------
 # Design tables
