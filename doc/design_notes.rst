@@ -246,6 +246,71 @@ Figures are schematic, from the run named beside them.
        the timer.
      - The slack script writes the SPEF and reads it back, and fails if any
        net with loads is left without parasitics.
+   * - The bootstrap's stress list left out every pair on `hold` and
+       VDD to control, and `hold` dipped to -0.16 V as P1 fell: 2.051 V
+       across XMholdp at fast_hot on schematic, 2.063 V extracted.
+     - The list had not been checked device by device, and the L 1 NMOS
+       on P1 dumped its channel charge onto `hold` while it had little
+       capacitance.
+     - Every terminal pair of every device in the bench, listed by device.
+       `hold` falls self-timed from `guard`, a PMOS on P1B cancels P1's kick,
+       the bottom-plate switch is 24 um. Worst pair 1.930 V extracted at
+       fast_hot.
+   * - The drawn bootstrap first read 1.969 V of stress at fast_hot.
+     - 1.03 fF of wiring between P1 and control lifted control 55 mV above
+       VDD as P1 rose, about 38 mV a femtofarad.
+     - P1 rises alone at the cell's edge and reaches its gates on short
+       met4 buses.
+   * - The drawn unit switches' VREFN path settled in 1.09 ns at slow_cold.
+     - The inverters' outputs crossed the cell, 15 fF of wire each.
+     - Each half's inverter sits in its half and the PMOS block is turned
+       over: 0.957 ns extracted.
+   * - The settling bench read 23 ns on the drawn unit switches.
+     - 1.5 fF from the input switch's met2 tracks to the plate, under the
+       bench's 0.5 ns input step.
+     - The tracks run only over their own stripes (0.69 fF).
+   * - The INIT switch read 525 ohm at fast_hot.
+     - VBP rises to 0.83 V at fast_hot and the switch's gate is only at
+       VDD.
+     - w 6 um, 367 ohm.
+   * - The redrawn OTA failed LVS: the tail row's sources reached VSS only
+       through the substrate.
+     - The core was lifted 1 um to clear two bus heights, and the VSS
+       points that join its ring were still at the booster columns'
+       height.
+     - The core's VSS points sit on the core's own ring.
+   * - The loop bench could not break the loop at the OTA's gates once the
+       MDAC was one extracted cell.
+     - The summing node is one net from the array's top plates to the
+       OTA's gates.
+     - The loop gain is the in-circuit gain, read with a differential
+       current into the summing nodes, times the feedback factor, read with
+       the outputs forced. The feedback factor now includes the OTA's input
+       capacitance: 0.159 against 0.184.
+   * - Under mismatch, some seeds of the MDAC bench found no operating point
+       and fell back to transient ones again and again, for over 20 minutes.
+     - The switched-capacitor CMFB node and the summing nodes hold only
+       charge, and the default DC iteration limits were too low.
+     - A choke from the CMFB's steady state, node-sets on the outputs and
+       summing nodes, and 500 DC iterations.
+   * - With the MDAC drawn, the residue's common mode rose to +80 mV at tt.
+     - A met2 lane of BOTTOMN ran beside REFGATE (11.5 fF), so each edge of
+       the bootstrapped gate moved the switched capacitor's charge.
+     - Lanes reordered so both switched capacitors' plates lie beside static
+       nets only: +61 mV at tt (Section 6).
+   * - The summing-node coupling inside the OTA switches differed by
+       0.22 fF between the halves, and the MDAC's gain error read 0.148,
+       0.323 and 0.145%.
+     - The cell's halves were not mirror images and no shield lay between
+       summing-node and output shapes.
+     - Mirror halves with a VSS strap between: 0.071, 0.254 and 0.058%.
+   * - The stage benches took twice as long with the MDAC extracted.
+     - Magic writes each finger as its own device, 1,149 transistors.
+     - The stage benches simulate the extraction with each group of
+       parallel fingers merged into one multiplied device (layout/merged.py),
+       505 devices with the same areas and capacitors. The MDAC bench at tt
+       gives the same offset and gain error either way (0.300 and 0.031%
+       against 0.299 and 0.031%) in 56 s against 105 s.
 
 2 Simulation time
 =================
