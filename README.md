@@ -104,10 +104,15 @@ The tests of the measurement code and the design tables:
 
     make test
 
-The drawn OTA and capacitor array are written by gdstk scripts, and
-`make pictures` draws doc/ota.png and doc/capacitor_array.png from them:
+The drawn cells (the OTA, the capacitor array, the bootstrap, the unit
+switches, the OTA's phase switches and the MDAC that places them) are
+written by gdstk scripts, and `make pictures` draws doc/CELL.png from each.
+`make extracted` extracts the MDAC with the sign-off command and merges its
+parallel fingers into multiplied devices, the netlist that the stage
+benches simulate:
 
     make layout
+    make extracted
 
 The error model at the three corners, each run with its own block
 simulations and its own staircase on transistors:
@@ -121,7 +126,8 @@ kit's stock OpenROAD flow with its slow and fast corners:
     make flow
 
 The crossings of the ranges outside CI (slow devices at 70 C, fast devices
-at -20 C and at 1.7 V) run the staircase and wake-up benches:
+at -20 C and at 1.7 V) run the staircase and wake-up benches, and the
+staircase again with its input at the residue's own common mode:
 
     make crossings
 
@@ -139,9 +145,11 @@ SKY130 kit under `$PDK_ROOT`, and the sign-off
 command `signoff`, which judges every figure against the specification's
 limits. `signoff run signoff/mountfold.toml` ends in one verdict line, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the list in signoff/pending, which CI prints. The drawn cells
-have their own configurations, signoff/ota.toml and
-signoff/capacitor_array.toml, for DRC, LVS and their extracted rows.
+failed is on the list in signoff/pending, which CI prints. Each drawn cell
+has its own configuration (signoff/ota.toml, capacitor_array.toml,
+bootstrap.toml, unit_switches.toml, ota_switches.toml and mdac.toml) for
+DRC, LVS and its extracted row. The make targets install the Python
+packages that they import.
 
 PD must be held high while VDD ramps. READY then rises on the 8th CLK rising
 edge after PD falls, or on the 9th when PD falls within a flip-flop's
@@ -157,7 +165,7 @@ The table gives each folder's contents.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level mountfold.spice |
-| layout/ | the gdstk scripts of the drawn OTA and capacitor array, and the picture script |
+| layout/ | the gdstk scripts of the drawn cells and the MDAC, their shared module of layers, rules and device primitives, the picture script and the finger merge of the extracted MDAC |
 | logic/ | the encoder and wake-up counter in SystemVerilog, its testbench and reset test in logic/tb/ |
 | benches/ | ngspice decks and their measurement scripts |
 | model/ | the error and noise model of the stage, its command bench and its .noise deck |
