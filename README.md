@@ -25,56 +25,73 @@ Section 3.1.
 
 The table gives each row of the specification at the three corners of
 process, supply and temperature: tt (1.8 V, 27 C), slow_cold (ss, 1.7 V,
--20 C) and fast_hot (ff, 1.9 V, 70 C). The drawn OTA and capacitor array are
-simulated extracted in every stage bench, and the switches, bias, sub-ADC
-and phases as schematic. Figures come from `.ci/run` on a clean clone of
-commit cce0af7 on 8 cores (`signoff run signoff/mountfold.toml`, whose report
-is build/signoff/mountfold/report.json), which ended SIGNOFF PASS for
-mountfold, the OTA and the capacitor array, in 19.8 minutes and
-144 minutes of CPU. The stretch rows are printed by every run and gate
-nothing. The datasheet, doc/datasheet.rst, gives the same figures with the
-design's curves.
+-20 C) and fast_hot (ff, 1.9 V, 70 C). The drawn MDAC (capacitor array, OTA,
+phase switches, unit switches and bootstraps with their routes) is simulated
+extracted, as one flat cell, in every stage bench; the bias, sub-ADC and
+phases are schematic. The MDAC's netlist is Magic's extraction with each
+group of parallel fingers merged into one multiplied device, so signoff's
+own table calls it the project's extraction and marks the stage rows "on the
+schematic". Figures come from `.ci/run` on a clean clone of commit a5f859b
+in a folder named with capitals, on 8 cores, which ended SIGNOFF PASS for
+every configuration (mountfold, mdac, ota, capacitor_array, bootstrap,
+unit_switches, ota_switches) in 54.2 minutes and 337 minutes of CPU, over
+the aims of 30 and 200 (signoff/pending, ci_time). The stretch rows are
+printed by every run and gate nothing. The datasheet, doc/datasheet.rst,
+gives the same figures with the design's curves.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| residue_error | at most 2 mV | 0.079 | 0.192 | 0.110 | extracted core | met |
-| ota_gain | at least 75 dB | 89.1 | 93.4 | 81.5 | extracted OTA | met |
-| loop_phase_margin | at least 60 deg | 88.1 | 89.0 | 87.0 | extracted core | met |
-| threshold_error, worst of 30 seeds | at most 25 mV | 10.5 | 9.5 | 11.5 | schematic | met |
-| supply_rejection | at least 45 dB | 77.9 | 79.3 | 79.9 | extracted core | met |
-| wake_up | at most 8 clocks | 6 | 5 | 6 | extracted core | met |
-| ready_no_earlier | at least 0 clocks | 2 | 3 | 2 | extracted core | met |
-| power_down_current | at most 2 uA | | | 0.54 | extracted core | met (fast corner only) |
-| active_power | at most 7 mW | 2.61 | | | extracted core | met (typical only) |
-| model_agreement | at most 0.5 mV | 0.021 | 0.105 | 0.035 | model against extracted core | met |
-| function_typical | at most 2 mV | 0.079 | | | extracted core | met (typical only) |
-| function_every_corner | at most 0 points | 0 | 0 | 0 | extracted core | met |
-| cm_loop_phase_margin | at least 45 deg | 59.6 | 58.1 | 61.4 | extracted core | met |
-| booster_phase_margin | at least 45 deg | 64.8 | 64.9 | 65.9 | extracted OTA | met |
+| residue_error | at most 2 mV | 0.286 | 0.356 | 0.379 | extracted MDAC | met |
+| ota_gain | at least 75 dB | 89.9 | 94.1 | 80.2 | schematic OTA (80.2, 94.1 and 89.9 dB extracted in its own configuration) | met |
+| loop_phase_margin | at least 60 deg | 87.6 | 88.1 | 87.1 | extracted MDAC | met |
+| threshold_error, worst of 30 seeds | at most 25 mV | 9.5 | 9.5 | 10.5 | schematic | met |
+| supply_rejection | at least 45 dB | 76.1 | 78.5 | 71.9 | extracted MDAC | met |
+| wake_up | at most 8 clocks | 5 | 4 | 5 | extracted MDAC | met |
+| ready_no_earlier | at least 0 clocks | 3 | 4 | 3 | extracted MDAC | met |
+| power_down_current | at most 2 uA | | | 0.38 | extracted MDAC | met (fast corner only) |
+| active_power | at most 7 mW | 2.65 | | | extracted MDAC | met (typical only) |
+| model_agreement | at most 0.5 mV | 0.231 | 0.235 | 0.312 | model against extracted MDAC | met |
+| function_typical | at most 2 mV | 0.286 | | | extracted MDAC | met (typical only) |
+| function_every_corner | at most 0 points | 0 | 0 | 0 | extracted MDAC | met |
+| cm_loop_phase_margin | at least 45 deg | 61.6 | 60.5 | 63.1 | extracted MDAC | met |
+| booster_phase_margin | at least 45 deg | 64.5 | 64.7 | 65.6 | extracted MDAC | met |
 | bias_start_up | at most 300 ns | 150 | 259 | 113 | schematic | met |
 | logic_bench | 0 failures | 0 | | | RTL in Icarus | met |
 | logic_reset | 0 unknowns | 0 | | | RTL in Icarus | met |
 | flow_violations | 0 | 0 | | | routed logic | met |
 | flow_setup_slack | at least 0 ns | 4.39 | | | routed logic, slow and fast Liberty | met |
 | flow_hold_slack | at least 0 ns | 0.156 | | | routed logic, slow and fast Liberty | met |
-| model_sndr (stretch) | at least 58 dB | 59.6 | 60.0 | 58.9 | model, noise a .noise estimate | met |
-| supply_rejection_mismatch (stretch) | at least 40 dB | 55.1 (worst of 5) | | | extracted core, 5 seeds | met |
+| model_sndr (stretch) | at least 58 dB | 59.7 | 60.0 | 59.3 | model, noise a .noise estimate | met |
+| supply_rejection_mismatch (stretch) | at least 40 dB | 53.2 (worst of 5) | | | extracted MDAC, 5 seeds | met |
 
-The drawn cells are signed off in their own configurations, each ending
-SIGNOFF PASS in the same run: the OTA (signoff/ota.toml, 8113 um2, zero DRC
-errors in KLayout and Magic, LVS match, extracted gain 89.1, 93.4 and
-81.5 dB) and the capacitor array (signoff/capacitor_array.toml, 9240 um2,
-worst extracted unit 0.0054% from the mean of sixteen, Cf within 0.0003% of
-two units). The loop's unity-gain frequency with the real next-stage load is
-35.2, 29.5 and 41.5 MHz. The model's SNDR with the units' MIM mismatch
-drawn for five seeds is 59.4 to 59.6, 59.8 to 60.0 and 58.7 to 58.9 dB.
-The planted faults are caught: a short booster reference (ota_gain), a
-start-up pull-up on the wrong node (bias_start_up) and READY one edge early
-(logic_bench) in the stage's configuration, and a missing via (lvs) and a
-unit drawn 1% large (unit_match) in the array's. The last was added after
-that run, with the array's match bench reading each drawn size's own MIM
-value; it lowers the model's SNDR at tt from 59.6 to 58.85 dB (`signoff sim`
-of the model bench on a patched copy).
+The project's own rows are in the same run. The residue's static offset
+under mismatch, read by the MDAC bench at code 4 with ten fixed seeds a
+corner, is at most 23.5, 23.6 and 23.2 mV (limit 50 mV, which with threshold
+errors under 12.5 mV keeps the residue inside 0.35 V). The residue error
+with each seed's mean error removed, the figure for linearity, is at most
+0.456 mV over three seeds at tt (limit 2 mV; three seeds rather than five
+because each run takes about 11 minutes of CPU). The drawn cells' own rows,
+extracted, are given in the table below.
+
+| Configuration | Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| mdac | closed-loop gain error at code 4, +/-0.21 V | at most 0.28% | 0.071 | 0.250 | 0.058 |
+| ota | DC gain at 0.35 V | at least 75 dB | 89.9 | 94.1 | 80.2 |
+| capacitor_array | worst unit against the mean | at most 0.03% | 0.0047 | 0.0041 | 0.0054 |
+| bootstrap | worst voltage across a device | at most 1.95 V | 1.834 | 1.822 | 1.930 |
+| bootstrap | unit input switch on-resistance | at most 400 ohm | 340 | 367 | 313 |
+| unit_switches | bottom plate to 0.1% of its step | at most 1 ns | 0.586 | 0.952 | 0.458 |
+| ota_switches | worst switch on-resistance | at most 500 ohm | 463 | 492 | 431 |
+
+Every drawn cell passes DRC in KLayout and Magic and LVS in netgen in its
+own configuration. The planted faults are caught: a short booster
+reference (ota_gain), a start-up pull-up on the wrong node (bias_start_up)
+and READY one edge early (logic_bench) in the stage's configuration, a
+missing via and a unit drawn 1% large in the array's, unit 5's bottom-plate
+via left out of the MDAC (lvs), and the VREFN switches of the unit pair a
+digit narrow (reference_settling). The residue's common mode sits 61, 51
+and 71 mV above VCM at the end of P2 with the MDAC extracted, over the
+10 mV aimed at, and stays on signoff/pending.
 
 ## 2 Pins
 
