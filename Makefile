@@ -98,7 +98,7 @@ model: logic layout extracted
 # fast devices hot at the low supply, then the input at the residue's own
 # common mode, the worst output_cm_mv of the staircase. Results are recorded in
 # the design notes.
-RESIDUE_CM ?= -0.0062
+RESIDUE_CM ?= 0.071
 crossings: logic layout extracted
 	for bench in staircase wakeup; do \
 	    signoff sim signoff/mountfold.toml $$bench --corner slow_cold --at temp=70 \

@@ -111,12 +111,13 @@ Every figure in this datasheet was simulated under the conditions below.
 ============================
 
 The table gives every row of the specification at the three corners. The
-OTA and the capacitor array are simulated extracted from their layouts in
-every stage bench, and the other cells as schematic with junction areas on
-every device. Figures come from `.ci/run` on a clean clone of commit
-cce0af7 on 8 cores, which ended SIGNOFF PASS. Threshold errors are the
-worst of 30 fixed mismatch seeds at each corner. Every plot in this
-datasheet is drawn by doc/plots.py from the records of that run.
+drawn MDAC is simulated extracted, as one flat cell, in every stage bench,
+and the bias, sub-ADC and phases as schematic with junction areas on every
+device. Figures come from `.ci/run` on a clean clone of commit a5f859b on
+8 cores, which ended SIGNOFF PASS. Threshold errors are the worst of 30
+fixed mismatch seeds at each corner. The plots in this datasheet were drawn
+by doc/plots.py from the records of the CI run of cce0af7, with the OTA and
+array extracted and the switches schematic, and were not redrawn.
 
 .. list-table::
    :header-rows: 1
@@ -130,76 +131,76 @@ datasheet is drawn by doc/plots.py from the records of that run.
      - Source
    * - residue_error (mV)
      - at most 2
-     - 0.079
-     - 0.192
-     - 0.110
-     - extracted core
+     - 0.286
+     - 0.356
+     - 0.379
+     - extracted MDAC
    * - function_every_corner (points)
      - 0
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted MDAC
    * - ota_gain (dB)
      - at least 75
-     - 89.1
-     - 93.4
-     - 81.5
-     - extracted OTA
+     - 89.9
+     - 94.1
+     - 80.2
+     - schematic OTA
    * - loop_phase_margin (deg)
      - at least 60
+     - 87.6
      - 88.1
-     - 89.0
-     - 87.0
-     - extracted core
+     - 87.1
+     - extracted MDAC
    * - loop unity-gain frequency (MHz)
      - none
-     - 35.2
-     - 29.5
-     - 41.5
-     - extracted core
+     - 33.0
+     - 27.4
+     - 39.5
+     - extracted MDAC
    * - cm_loop_phase_margin (deg)
      - at least 45
-     - 59.6
-     - 58.1
-     - 61.4
-     - extracted OTA
+     - 61.6
+     - 60.5
+     - 63.1
+     - extracted MDAC
    * - booster_phase_margin (deg)
      - at least 45
-     - 64.8
-     - 64.9
-     - 65.9
-     - extracted OTA
+     - 64.5
+     - 64.7
+     - 65.6
+     - extracted MDAC
    * - threshold_error (mV)
      - at most 25
-     - 10.5
      - 9.5
-     - 11.5
+     - 9.5
+     - 10.5
      - schematic, 30 seeds
    * - supply_rejection (dB)
      - at least 45
-     - 77.9
-     - 79.3
-     - 79.9
-     - extracted core
+     - 76.1
+     - 78.5
+     - 71.9
+     - extracted MDAC
    * - supply_rejection_mismatch (dB, stretch)
      - at least 40
-     - 55.1
+     - 53.2
      -
      -
-     - extracted core, 5 seeds
+     - extracted MDAC, 5 seeds
    * - wake_up (clocks)
      - at most 8
-     - 6
      - 5
-     - 6
-     - extracted core
+     - 4
+     - 5
+     - extracted MDAC
    * - ready_no_earlier (clocks)
      - at least 0
-     - 2
      - 3
-     - 2
-     - extracted core
+     - 4
+     - 3
+     - extracted MDAC
    * - bias_start_up (ns)
      - at most 300
      - 150
@@ -208,27 +209,27 @@ datasheet is drawn by doc/plots.py from the records of that run.
      - schematic
    * - active_power (mW)
      - at most 7
-     - 2.61
+     - 2.65
      -
      -
-     - extracted core
+     - extracted MDAC
    * - power_down_current (uA)
      - at most 2
      -
      -
-     - 0.54
-     - extracted core
+     - 0.38
+     - extracted MDAC
    * - model_agreement (mV)
      - at most 0.5
-     - 0.021
-     - 0.105
-     - 0.035
-     - model against extracted core
+     - 0.231
+     - 0.235
+     - 0.312
+     - model against extracted MDAC
    * - model_sndr (dB, stretch)
      - at least 58
-     - 59.6
+     - 59.7
      - 60.0
-     - 58.9
+     - 59.3
      - model, noise a .noise estimate
    * - logic_bench, logic_reset (failures)
      - 0
@@ -242,6 +243,19 @@ datasheet is drawn by doc/plots.py from the records of that run.
      -
      -
      - routed logic, slow and fast Liberty
+
+The residue's static offset under mismatch is read by the MDAC bench at code 4
+with ten fixed seeds at each corner. Cf is reset, not sampled, so the OTA's
+input offset, set mostly by its input pair and then by its loads, reaches
+the residue times five. The worst seed reads 23.5, 23.6 and 23.2 mV at tt,
+slow_cold and fast_hot, against 50 mV: the next stage's redundancy absorbs
+the offset together with four times the threshold error (at most 42 mV
+here), since a residue of 0.25 V plus 0.1 V stays inside the 0.35 V that
+the next stage resolves, and the sensor's digital CDS removes what is left
+as a constant. The residue error with each seed's mean error removed, the
+figure for linearity, is at most 0.456 mV over three seeds at tt. The
+residue's common mode sits 61, 51 and 71 mV above VCM at the end of P2, over
+the 10 mV aimed at (design notes, Section 6).
 
 Each comparator samples the input on capacitors, auto-zeroes its
 preamplifier on its ladder tap in P2 and decides on LATCH. The plot shows
@@ -291,8 +305,8 @@ its error against 4(Vin - Vdac) over its P2 at tt.
 ===================
 
 PD is asynchronous. Once it falls, the bias starts within 300 ns, INIT holds
-the common-mode loop until the 4th clock edge, and every residue from the 6th
-edge on (5th at slow_cold) is within 2 mV. READY rises on the 8th CLK rising
+the common-mode loop until the 4th clock edge, and every residue from the 5th
+edge on (4th at slow_cold) is within 2 mV. READY rises on the 8th CLK rising
 edge, or the 9th when PD falls within a flip-flop's recovery time of an edge,
 and stays high. The kit's Liberty gives the synchroniser's flip-flop a
 negative recovery time at these edge rates, so it can also take an edge that
@@ -306,8 +320,8 @@ each edge after PD falls.
 7 Power modes
 =============
 
-While converting at 10 MS/s the stage draws 2.61 mW at tt from VDD and both
-references. With PD high and the clock held, it draws 0.54 uA at fast_hot:
+While converting at 10 MS/s the stage draws 2.65 mW at tt from VDD and both
+references. With PD high and the clock held, it draws 0.38 uA at fast_hot:
 PD opens the ladder and every bias path, shorts the CMFB capacitors and
 clears every latch. The logic's leakage is not in this figure because the
 logic runs in Icarus in the benches.
@@ -341,29 +355,29 @@ the model's figures at each corner in the same CI run.
      - slow_cold
      - fast_hot
    * - model_agreement (mV, at most 0.5)
-     - 0.021
-     - 0.105
-     - 0.035
+     - 0.231
+     - 0.235
+     - 0.312
    * - model_sndr (dB, stretch, at least 58)
-     - 59.6
+     - 59.7
      - 60.0
-     - 58.9
+     - 59.3
    * - SNDR with MIM mismatch, 5 seeds (dB)
-     - 59.4 to 59.6
-     - 59.8 to 60.0
-     - 58.7 to 58.9
+     - 59.6 to 59.8
+     - 59.9 to 60.0
+     - 59.1 to 59.3
    * - noise, .noise estimate, input-referred (uV rms)
-     - 173
-     - 142
-     - 224
+     - 161
+     - 136
+     - 195
    * - static loop gain used (dB)
-     - 74.4
-     - 78.8
-     - 66.7
+     - 73.9
+     - 78.4
+     - 63.9
    * - settling left at the end of P2 (ppm)
-     - 43
-     - 255
-     - 5.5
+     - 74
+     - 400
+     - 10
 
 The SNDR is that of a coherent sine of 819 periods in 8192 samples near
 1 MHz at -1 dBFS. The noise estimate sits above the plan's 0.16 mV, mostly
@@ -372,17 +386,88 @@ The spectrum is the model's output at each corner.
 
 .. image:: spectrum.png
 
-9 Drawn core
+9 Drawn MDAC
 ============
 
-The OTA and the capacitor array are drawn with gdstk scripts and pass
-DRC in KLayout and Magic and LVS in netgen in their own sign-off
-configurations. The OTA covers 8113 um2. Its matched pairs share
-diffusion islands with their fingers interdigitated and a dummy gate at each
-end. The capacitor array covers 9240 um2: a common centroid of 4 x 5
-capacitors (the sixteen units and the four halves of Cf) inside a ring of 22
-dummies, with shielded summing nodes. Its worst extracted unit lies 0.0054%
-from the mean of the sixteen, and each Cf within 0.0003% of two units.
+The MDAC is drawn whole and simulated extracted, as one flat cell, in every
+stage bench. It places the drawn capacitor array, the OTA, the OTA's phase
+switches, the eight unit switch pairs in an abutted row under the array and
+the seven bootstraps (two for the input switches below the row, five for
+the mid-rail switches above the OTA) in a 96 x 454 um cell (43,581 um2).
+Each cell is drawn by its own gdstk script from one module of the kit's
+layers, rules and device primitives, and each route between them is listed
+by hand. The summing nodes run on met5 from the array's straps into the OTA
+switches and onto the OTA's gate bars as mirror images, under and beside
+grounded metal, and the outputs run mirrored down the innermost lanes to Cf.
+The switched capacitors' plates run in lanes beside static nets only. The
+table gives each drawn cell's size and its own row from its configuration,
+extracted, in the CI run of commit a5f859b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 40 10 10 10
+
+   * - Cell
+     - Area (um2)
+     - Row
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ota
+     - 7,843
+     - DC gain at 0.35 V (dB), at least 75
+     - 89.9
+     - 94.1
+     - 80.2
+   * - capacitor_array
+     - 9,240
+     - worst unit against the mean (%), at most 0.03
+     - 0.0047
+     - 0.0041
+     - 0.0054
+   * - bootstrap
+     - 1,242
+     - worst voltage across a device (V), at most 1.95
+     - 1.834
+     - 1.822
+     - 1.930
+   * - bootstrap
+     -
+     - unit input switch on-resistance (ohm), at most 400
+     - 340
+     - 367
+     - 313
+   * - unit_switches
+     - 432
+     - bottom plate to 0.1% of its reference step (ns), at most 1
+     - 0.586
+     - 0.952
+     - 0.458
+   * - ota_switches
+     - 214
+     - worst switch on-resistance (ohm), at most 500
+     - 463
+     - 492
+     - 431
+   * - mdac
+     - 43,581
+     - closed-loop gain error at code 4, +/-0.21 V (%), at most 0.28
+     - 0.071
+     - 0.250
+     - 0.058
+
+The OTA's input pair lies in two rows of finger pairs, the upper the lower
+with the two devices exchanged, with a dummy gate at each end of each row, so
+both devices share one centroid. The array is a common centroid of 4 x 5
+capacitors inside a ring of 22 dummies. The bootstrap's NMOS whose gate or
+channel follows the input sit in isolated p-wells over deep n-well, tied as
+the schematic names them. Each summing node couples 9.28 fF to its own
+output, all of it the array's matched Cf fringe, and the two differ by under
+0.01 fF. The stage benches simulate Magic's extraction of the MDAC with each
+group of parallel fingers merged into one multiplied device of the same
+junction areas, which gives the same figures in half the time.
+
+.. image:: mdac.png
 
 .. image:: ota.png
 

@@ -42,7 +42,7 @@ gives the same figures with the design's curves.
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | residue_error | at most 2 mV | 0.286 | 0.356 | 0.379 | extracted MDAC | met |
-| ota_gain | at least 75 dB | 89.9 | 94.1 | 80.2 | schematic OTA (80.2, 94.1 and 89.9 dB extracted in its own configuration) | met |
+| ota_gain | at least 75 dB | 89.9 | 94.1 | 80.2 | schematic OTA (89.9, 94.1 and 80.2 dB extracted in its own configuration) | met |
 | loop_phase_margin | at least 60 deg | 87.6 | 88.1 | 87.1 | extracted MDAC | met |
 | threshold_error, worst of 30 seeds | at most 25 mV | 9.5 | 9.5 | 10.5 | schematic | met |
 | supply_rejection | at least 45 dB | 76.1 | 78.5 | 71.9 | extracted MDAC | met |
