@@ -317,9 +317,11 @@ Figures are schematic, from the run named beside them.
 
 Every bench runs one ngspice thread, so a run's duration in a whole CI run,
 where signoff keeps one run on each core, stands for its CPU time. The
-table gives the seconds of each run in the CI run of commit cce0af7 on 8
-cores (run.sp to the last line of run.log, and the command's own log for the
-command benches), against the architecture's budget per run.
+table gives the seconds of each run in the CI run of commit a5f859b on 8
+cores (run.sp to the last line of the run's log), with the MDAC extracted
+in every stage bench. Eight runs at once slow each other: the thresholds
+bench, which did not change, took 48 s a run here against 27 s in the CI run
+of cce0af7.
 
 .. list-table::
    :header-rows: 1
@@ -329,66 +331,75 @@ command benches), against the architecture's budget per run.
      - tt
      - slow_cold
      - fast_hot
-     - Budget
+     - Runs
      - Note
    * - staircase
-     - 420 s
-     - 434 s
-     - 404 s
-     - 8 min
-     - 24 cycles to READY and the 16 points, with the next-stage load
-   * - model
-     - 399 s
-     - 435 s
-     - 383 s
-     - 9 min
-     - gain, loop, nominal thresholds, .noise and its own staircase
-   * - wakeup
-     - 301 s
-     - 316 s
-     - 322 s
-     - 8 min
-     - two PD releases, 10 edges each
+     - 619 s
+     - 616 s
+     - 578 s
+     - 3 + 3 seeds
+     - 24 cycles to READY and the 16 points; the seeds give the linearity
    * - supply
-     - 265 s
-     - 275 s
-     - 271 s
-     - 6 min
-     - 17 cycles; the five mismatch samples at tt 253 s on average
-   * - power
-     - 142 s
-     -
-     - 145 s
-     - 4 min
-     - 6 converting cycles, then 4.8 us of PD
+     - 480 s
+     - 481 s
+     - 463 s
+     - 3 + 5 seeds
+     - 17 cycles; the five mismatch seeds are the stretch row's
+   * - model
+     - 750 s
+     - 845 s
+     - 758 s
+     - 3
+     - its own staircase takes 630 to 660 s of it
+   * - wakeup
+     - 567 s
+     - 599 s
+     - 556 s
+     - 3
+     - two PD releases, 10 edges each
+   * - mdac (offset)
+     - 82 s
+     - 106 s
+     - 62 s
+     - 30 seeds
+     - three cycles from the CMFB's steady state
    * - thresholds
-     - 27 s
-     - 29 s
-     - 25 s
-     - 40 s
-     - average of 30 samples at reltol 3e-4; 36 to 39 s at most
-   * - ota, loop, startup
-     - 17, 20, 4 s
-     - 34, 49, 5 s
-     - 18, 11, 4 s
-     - 1 min each
-     - within
+     - 49 s
+     - 49 s
+     - 48 s
+     - 90 seeds
+     - schematic comparators, ladder, bias and phases
+   * - power
+     - 238 s
+     -
+     - 239 s
+     - 2
+     - 6 converting cycles, then 4.8 us of PD
+   * - loop, ota, startup
+     - 43, 6, 10 s
+     - 81, 16, 9 s
+     - 27, 6, 10 s
+     - 3 each
+     - within a minute
    * - flow, logic
-     - 82 s, under 1 s
+     - 213 s, under 1 s
      -
      -
-     - 10 min
+     - 1 each
      - the flow on 2 threads
-   * - phases, bootstrap, switches
-     -
-     -
-     -
-     - none
-     - not run by signoff run, as no row reads them
+   * - drawn cells' benches
+     - 
+     - 
+     - 
+     - 3 each
+     - mdac 168 to 192 s on Magic's own netlist, the others under 40 s
 
-The runs summed to 141 minutes. The whole `.ci/run` took 19.8 minutes on 8
-cores and 144 minutes of CPU (user and system), within the 30 and 200
-allowed, and ended SIGNOFF PASS for every configuration.
+The runs summed to 336 minutes. The whole `.ci/run` took 54.2 minutes on 8
+cores and 337 minutes of CPU (user and system), over the aims of 30 and 200
+minutes, and ended SIGNOFF PASS for every configuration. The extracted MDAC
+roughly doubled each stage bench against the schematic switches, and the
+offset row and the linearity seeds added about 100 minutes. This is on
+signoff/pending as ci_time.
 
 The table records each attempt on the CI time.
 
@@ -414,8 +425,22 @@ The table records each attempt on the CI time.
        after each PD release instead of 12 (commit f8db3dc). Then the
        model, logic and flow benches were added (commit cce0af7).
      - 19.8 minutes and 144 minutes of CPU with every bench of the
-       specification, the model's three runs included. A run of the staircase
-       alone went from 377 to 316 s at tt on a quiet machine.
+       specification, the model's three runs included.
+   * - 4
+     - The MDAC drawn and extracted in every stage bench: Magic writes each
+       finger as its own device, 1,149 transistors. The stage benches
+       simulate the extraction with parallel fingers merged into multiplied
+       devices, 505 (commit 4bb06c3).
+     - At tt, alone on the machine: MDAC bench 56 s against 105 s, loop
+       56 s against 90 s, with the same figures; staircase 660 s against
+       804 s.
+   * - 5
+     - The MDAC bench reads its offset in the second and third cycles from
+       the CMFB's steady state, in place of a wake-up with INIT; the
+       linearity from three staircase seeds in place of five.
+     - 30 offset runs of 62 to 106 s and three seeds of about 620 s in the
+       CI run of a5f859b: 54.2 minutes and 337 minutes of CPU in all, still
+       over the aims.
 
 3 Corners
 =========
@@ -561,7 +586,22 @@ ninth.
    * - 4
      - VBP diode 11% under the loads' density (nine copies at 80 uA), so
        VBP sits higher by the common-mode shift that the switches add.
-     - Staircase -3.5, -2.0 and -6.2 mV, within 10 mV at every corner.
+     - Staircase -3.5, -2.0 and -6.2 mV, within 10 mV at every corner
+       with the switches schematic.
+   * - 5
+     - The MDAC drawn and extracted in every stage bench.
+     - Staircase at tt +80 mV. A lane of BOTTOMN ran beside REFGATE
+       (11.5 fF), so each edge of that bootstrapped gate moved the switched
+       capacitor's charge; in P1 the switched and sense capacitors held
+       0.267 V against the 0.227 V of VCM - VBP, and the sense capacitors
+       0.322 V in P2.
+   * - 6
+     - MDAC lanes reordered, so both switched capacitors' plates lie beside
+       static nets only.
+     - Staircase +61, +51 and +71 mV in the CI run of a5f859b, over the
+       10 mV aimed at. The remaining couplings of the CMFB nets (CMFB to
+       VBP 12 fF and to VCMI 7.5 fF, each plate to VBP 8.5 to 12 fF) were
+       not traced further; the row stays on signoff/pending.
 
 7 Residue offset
 ================
@@ -578,5 +618,8 @@ corner. At the operating point of the loop bench at tt
 297 uA, so a load's threshold mismatch reaches the input at 0.84 of its
 size. With the pair's 18 um2 a device against the loads' 62 um2, the input
 pair XM1 and XM2 sets most of the offset and the loads XM7 and XM8 the rest.
-The top-plate switches' charge mismatch adds a smaller part. Two seeds at tt
-read -12.3 and +9.7 mV, and four more cycles moved them by under 0.15 mV.
+The top-plate switches' charge mismatch adds a smaller part. In the CI run of
+a5f859b, with the MDAC extracted, the worst of ten seeds is 23.5, 23.6 and
+23.2 mV at tt, slow_cold and fast_hot, against the 50 mV row, and the
+nominal offset is 0.30 mV at tt. The residue error with each seed's mean
+removed is at most 0.456 mV over three seeds at tt.
