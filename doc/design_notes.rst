@@ -621,5 +621,5 @@ pair XM1 and XM2 sets most of the offset and the loads XM7 and XM8 the rest.
 The top-plate switches' charge mismatch adds a smaller part. In the CI run of
 a5f859b, with the MDAC extracted, the worst of ten seeds is 23.5, 23.6 and
 23.2 mV at tt, slow_cold and fast_hot, against the 50 mV row, and the
-nominal offset is 0.30 mV at tt. The residue error with each seed's mean
+nominal offset (mdac configuration) is -0.32, -0.29 and -0.37 mV. The residue error with each seed's mean
 removed is at most 0.456 mV over three seeds at tt.
