@@ -407,7 +407,8 @@ that covers it. Figures name the run that made them.
      - The switches and bootstraps are drawn, and the MDAC is drawn whole
        and simulated extracted as one cell in every stage bench.
      - residue_error, loop_phase_margin and supply_rejection with the drawn
-       MDAC; mdac configuration
+       MDAC (0.286 to 0.379 mV, 87.1 deg and 71.9 dB at worst, CI run of
+       a5f859b); mdac configuration
    * - R31
      - minor
      - wakeup.py counted a READY that never rose as edge 11, so
@@ -435,6 +436,9 @@ that covers it. Figures name the run that made them.
      - The residue's common mode sat 45 to 78 mV above VCM at the end of
        P2, and the next stage samples it.
      - VBP's diode at the loads' W and L, 11% under their density, which
-       also takes up the common-mode shift of the CMFB switches (design
-       notes, Section 6). The staircase prints output_cm_mv.
+       also takes up the common-mode shift of the CMFB switches, and the
+       switched capacitors' plates routed beside static nets only (design
+       notes, Section 6). The staircase prints output_cm_mv: within 10 mV
+       with the switches schematic, but +61, +51 and +71 mV with the MDAC
+       extracted (CI run of a5f859b), so the item stays on signoff/pending.
      - staircase at every corner; make crossings
