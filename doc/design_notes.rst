@@ -524,6 +524,33 @@ meets the rows.
      - 0.138 mV (0), in-circuit gain 80.9 dB
      - 6 clocks (2)
 
+The next stage samples this stage's residue at its common mode, which sits
+61 to 71 mV above VCM with the MDAC extracted (Section 6). `make crossings`
+therefore also runs the staircase with its input common mode 71 mV high
+(input_cm_shift, the worst output_cm_mv of the CI run of a5f859b), MDAC
+extracted, at commit a5f859b. The table gives its figures beside those of the
+CI run at 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Input at VCM + 71 mV
+     - Input at VCM (CI run)
+   * - tt
+     - 0.362 mV (0), in-circuit gain 90.1 dB
+     - 0.286 mV (0), in-circuit gain 88.9 dB
+   * - slow_cold
+     - 0.461 mV (0), in-circuit gain 77.9 dB
+     - 0.356 mV (0), in-circuit gain 78.6 dB
+   * - fast_hot
+     - 0.425 mV (0), in-circuit gain 85.3 dB
+     - 0.379 mV (0), in-circuit gain 83.6 dB
+
+The other crossings were not rerun with the MDAC extracted; their figures
+above are those of commit e21fd6a.
+
 5 Error model
 =============
 
