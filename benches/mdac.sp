@@ -76,6 +76,8 @@ RINN    inns   inn  50
 * ------------------------------------------------------------------------------
 * MDAC with its phases, bias, ladder midpoint and load
 * ------------------------------------------------------------------------------
+* The phases drive the MDAC and the next stage only. The comparators' load on
+* them is left out, so the edges here are somewhat faster than in the stage.
 XPHASES clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb latch latchb init_unused initb_unused pdb vdd 0 phases
 XBIAS   pd pdb vcmi nbias vbn vbp vboostn vboostp vdd 0 bias
 XLADDER ladp1 ladn1 t1 t3 t5 t7 t9 t11 t13 t15 vcm pd pdb vdd 0 ladder

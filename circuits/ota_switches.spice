@@ -25,7 +25,7 @@ XNS   OUTP SHORTGATE OUTN VSS   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 
 * CMFB switched capacitors
 * ------------------------------------------------------------------------------
 * P1: CSP and CSN across the outputs and CMFB. P2: across VCM and VBP.
-XNC1  TOPP SHORTGATE OUTP VSS   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 451 ohm at 0.9 V, slow_cold, 0.14 ns with 300 fF
+XNC1  TOPP SHORTGATE OUTP VSS   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 451 ohm at 0.9 V, slow_cold; 492 ohm extracted, the cell's worst
 XNC2  TOPN SHORTGATE OUTN VSS   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XNC1
 XNC3  BOTTOMP BOTTOMGATE CMFB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 426 ohm at 0.46 V, slow_cold, gate lifted from VBP
 XNC4  BOTTOMN BOTTOMGATE CMFB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XNC3

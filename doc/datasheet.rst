@@ -399,7 +399,7 @@ layers, rules and device primitives, and each route between them is listed
 by hand. The summing nodes run on met5 from the array's straps into the OTA
 switches and onto the OTA's gate bars as mirror images, under and beside
 grounded metal, and the outputs run mirrored down the innermost lanes to Cf.
-The switched capacitors' plates run in lanes beside static nets only. The
+No lane of a switched capacitor's plate runs beside a bootstrapped gate. The
 table gives each drawn cell's size and its own row from its configuration,
 extracted, in the CI run of commit a5f859b.
 

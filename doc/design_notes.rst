@@ -296,8 +296,8 @@ Figures are schematic, from the run named beside them.
    * - With the MDAC drawn, the residue's common mode rose to +80 mV at tt.
      - A met2 lane of BOTTOMN ran beside REFGATE (11.5 fF), so each edge of
        the bootstrapped gate moved the switched capacitor's charge.
-     - Lanes reordered so both switched capacitors' plates lie beside static
-       nets only: +61 mV at tt (Section 6).
+     - Lanes reordered so no plate of the switched capacitors lies beside a
+       bootstrapped gate: +61 mV at tt (Section 6).
    * - The summing-node coupling inside the OTA switches differed by
        0.22 fF between the halves, and the MDAC's gain error read 0.148,
        0.323 and 0.145%.
@@ -623,8 +623,9 @@ ninth.
        0.267 V against the 0.227 V of VCM - VBP, and the sense capacitors
        0.322 V in P2.
    * - 6
-     - MDAC lanes reordered, so both switched capacitors' plates lie beside
-       static nets only.
+     - MDAC lanes reordered, so no plate of the switched capacitors lies
+       beside a bootstrapped gate (each plate's neighbours are its own output
+       or other plate and VBP).
      - Staircase +61, +51 and +71 mV in the CI run of a5f859b, over the
        10 mV aimed at. The remaining couplings of the CMFB nets (CMFB to
        VBP 12 fF and to VCMI 7.5 fF, each plate to VBP 8.5 to 12 fF) were

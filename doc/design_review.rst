@@ -437,7 +437,7 @@ that covers it. Figures name the run that made them.
        P2, and the next stage samples it.
      - VBP's diode at the loads' W and L, 11% under their density, which
        also takes up the common-mode shift of the CMFB switches, and the
-       switched capacitors' plates routed beside static nets only (design
+       switched capacitors' plates routed away from the bootstrapped gates (design
        notes, Section 6). The staircase prints output_cm_mv: within 10 mV
        with the switches schematic, but +61, +51 and +71 mV with the MDAC
        extracted (CI run of a5f859b), so the item stays on signoff/pending.

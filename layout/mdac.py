@@ -48,8 +48,8 @@ CHANNEL      = 800     # a cell's edge to the first track of a channel
 # Lanes from the array's edge outwards, by side. Each side's lower bottom-plate
 # tracks take the outer lanes, so that no track crosses another's lane. Lanes
 # 1 to 8 serve the bottom plates beside the array and the OTA switches and
-# bootstraps above it, where the switched capacitors' plates have only static
-# neighbours, because a bootstrapped gate beside a plate moves its charge.
+# bootstraps above it, where no switched capacitor's plate lies beside a
+# bootstrapped gate, because each edge of the gate would move its charge.
 SHARED = {"out": 0, **{f"plate{unit}": 9 - unit for unit in range(1, 9)}, "phase": 9, "phase bar": 10, "VDD": 11}
 LANES = {-1: SHARED | {"TOPP": 1, "BOTTOMP": 2, "VBP": 3, "CMFB": 4, "VCMI": 5, "SHORTGATE": 6, "BOTTOMGATE": 7},
          1: SHARED | {"TOPN": 1, "BOTTOMN": 2, "VBP": 3, "VCM": 4, "REFGATE": 5, "BIASGATE": 6, "TOPGATE": 7}}
