@@ -32,9 +32,10 @@ RREFN2  refn   refn2   10
 * ------------------------------------------------------------------------------
 * Clock and power-down
 * ------------------------------------------------------------------------------
-* PD is held long enough for every power-down clamp to bring its node to the
-* state that a long sleep leaves, then falls mid-P1 at 135 ns. It rises again
-* at 1140 ns and falls at 1309 ns, 1 ns before the clock edge at 1310 ns.
+* The run starts from an operating point with the bias on. PD is high from
+* 0.5 ns and falls mid-P1 at 135 ns; it rises again at 1140 ns and falls at
+* 1309 ns, 1 ns before the clock edge at 1310 ns. Both releases follow a short
+* power-down, so the bench does not cover a release from a long one.
 VCLK1   clks1  0 pulse(0 {vdd} 10n 0.5n 0.5n 49.5n 100n)
 RCLK1   clks1  clk1 50
 VPD     pds    0 pwl(0 0 0.5n {vdd} 135n {vdd} 135.5n 0 1140n 0 1140.5n {vdd}

@@ -15,8 +15,9 @@ residue stays within half the reference and a gain-boosted telescopic OTA
 with a switched-capacitor common-mode loop can run from 1.7 V. Every
 mid-rail switch is an NMOS whose gate a bootstrap cell lifts to its level
 plus VDD, so no switch depends on the threshold voltages near mid-rail at
-the slow corner. A counter raises READY after a fixed number of clocks once
-PD falls, so the sensor's logic can sleep the stage between frames.
+the slow corner. A counter raises READY eight clocks after PD falls (seven
+or nine when PD falls near an edge, Section 6), so the sensor's logic can
+sleep the stage between frames.
 
 The block diagram shows the signal path and the cells.
 
@@ -78,7 +79,8 @@ The macro has the pins below.
        one cycle after its sample
    * - READY
      - digital out
-     - high from the 8th CLK rising edge after PD falls
+     - high from the 8th CLK rising edge after PD falls, or the 7th or 9th
+       when PD falls near an edge (Section 6)
 
 3 Operating conditions
 ======================
@@ -194,13 +196,13 @@ array extracted and the switches schematic, and were not redrawn.
      - 5
      - 4
      - 5
-     - extracted MDAC
+     - extracted MDAC, PD released after 135 and 169 ns of power-down
    * - ready_no_earlier (clocks)
      - at least 0
      - 3
      - 4
      - 3
-     - extracted MDAC
+     - extracted MDAC, PD released after 135 and 169 ns of power-down
    * - bias_start_up (ns)
      - at most 300
      - 150
@@ -306,14 +308,15 @@ its error against 4(Vin - Vdac) over its P2 at tt.
 
 PD is asynchronous. Once it falls, the bias starts within 300 ns, INIT holds
 the common-mode loop until the 4th clock edge, and every residue from the 5th
-edge on (4th at slow_cold) is within 2 mV. READY rises on the 8th CLK rising
-edge, or the 9th when PD falls within a flip-flop's recovery time of an edge,
-and stays high. The kit's Liberty gives the synchroniser's flip-flop a
-negative recovery time at these edge rates, so it can also take an edge that
-PD falls up to about 0.45 ns after, and READY then comes one edge earlier.
-The residue is settled by then at every corner. The wake-up bench starts from a long power-down and releases
-PD both mid-P1 and 1 ns before an edge. The plot shows the residue error at
-each edge after PD falls.
+edge on is within 2 mV. READY rises on the 8th CLK rising edge, or the 9th
+when PD falls within a flip-flop's recovery time of an edge, and stays high.
+The kit's Liberty gives the synchroniser's flip-flop a negative recovery
+time at these edge rates, so it can also take an edge that PD falls up to
+about 0.45 ns after, and READY then comes one edge earlier. The residue is
+settled by then at every corner. The wake-up bench releases PD mid-P1 after
+135 ns of power-down and 1 ns before an edge after 169 ns of power-down, so
+its figures do not cover a release from a long power-down. The plot shows
+the residue error at each edge after PD falls.
 
 .. image:: wakeup.png
 
@@ -479,7 +482,8 @@ junction areas, which gives the same figures in half the time.
 The logic registers the comparators' outputs on CLK rising, counts the ones
 (a swapped pair leaves the count unchanged) and drives CODE one cycle later.
 PD resets it asynchronously through a two-flip-flop synchroniser, and READY
-rises on the 8th edge. Its testbench checks every thermometer code with one
+rises on the 8th edge, or the 7th or 9th when PD falls near an edge
+(Section 6). Its testbench checks every thermometer code with one
 and two bubbles and 117 PD releases over the clock period against a
 reference model, and its reset test starts with every register unknown.
 Through the kit's stock OpenROAD flow on sky130hd it takes 85 cells and

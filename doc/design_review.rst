@@ -442,3 +442,10 @@ that covers it. Figures name the run that made them.
        with the switches schematic, but +61, +51 and +71 mV with the MDAC
        extracted (CI run of a5f859b), so the item stays on signoff/pending.
      - staircase at every corner; make crossings
+   * - R35
+     - minor
+     - The datasheet claimed a wake-up from a long power-down; the pin
+       tables gave READY on the 8th edge only.
+     - The documents give the 135 and 169 ns power-downs and READY's 7th
+       or 9th edge.
+     - wakeup

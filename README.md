@@ -46,8 +46,8 @@ gives the same figures with the design's curves.
 | loop_phase_margin | at least 60 deg | 87.6 | 88.1 | 87.1 | extracted MDAC | met |
 | threshold_error, worst of 30 seeds | at most 25 mV | 9.5 | 9.5 | 10.5 | schematic | met |
 | supply_rejection | at least 45 dB | 76.1 | 78.5 | 71.9 | extracted MDAC | met |
-| wake_up | at most 8 clocks | 5 | 4 | 5 | extracted MDAC | met |
-| ready_no_earlier | at least 0 clocks | 3 | 4 | 3 | extracted MDAC | met |
+| wake_up | at most 8 clocks | 5 | 4 | 5 | extracted MDAC, PD released after 135 and 169 ns of power-down | met |
+| ready_no_earlier | at least 0 clocks | 3 | 4 | 3 | extracted MDAC, PD released after 135 and 169 ns of power-down | met |
 | power_down_current | at most 2 uA | | | 0.38 | extracted MDAC | met (fast corner only) |
 | active_power | at most 7 mW | 2.65 | | | extracted MDAC | met (typical only) |
 | model_agreement | at most 0.5 mV | 0.231 | 0.235 | 0.312 | model against extracted MDAC | met |
@@ -108,7 +108,7 @@ source impedance, and every stage in a bench has its own source resistors.
 | PD | digital in | high powers the stage down; asynchronous; must be high while VDD ramps |
 | RESP, RESN | analog out | residue 4(Vin - Vdac) about 0.9 V, into the next stage |
 | CODE[3:0] | digital out | 0 to 8, the count of comparators high, registered on CLK rising, one cycle latency |
-| READY | digital out | high from the 8th CLK rising edge after PD falls |
+| READY | digital out | high from the 8th CLK rising edge after PD falls, or the 7th or 9th when PD falls near an edge (Section 4) |
 
 ## 3 Use
 
