@@ -53,8 +53,8 @@ list.
        0.1 to 0.35 V of common-mode error.
      - PD shorts every CMFB capacitor. INIT holds them across VCM and the
        CMFB bias until the 4th CLK edge after PD falls.
-     - wakeup from a 1 us power-down (met at tt and fast_hot, pending at
-       slow_cold)
+     - wakeup, after 135 and 169 ns of power-down; a long power-down is
+       not simulated
      - now
    * - R4
      - serious
