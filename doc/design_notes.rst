@@ -401,6 +401,15 @@ roughly doubled each stage bench against the schematic switches, and the
 offset row and the linearity seeds added about 100 minutes. This is on
 signoff/pending as ci_time.
 
+The CI run of commit 4e9d4a2, on a clean clone with the same benches and the
+same figures to the printed digits, took 23.2 minutes on 8 cores and 146
+minutes of CPU (user 8619 s, system 150 s) on this machine in a later
+session: staircase 303, 273 and 291 s, wakeup 270, 254 and 249 s, supply
+189, 182 and 212 s, power 104 and 109 s, loop 13, 21 and 8 s at tt,
+slow_cold and fast_hot. Each run took about half its time in the table
+above, so the host got faster, not the benches. The aims hold on that host
+and not on the one of a5f859b, and ci_time stays on signoff/pending.
+
 The table records each attempt on the CI time.
 
 .. list-table::

@@ -396,7 +396,7 @@ that covers it. Figures name the run that made them.
      - The MDAC bench reads the offset at code 4 with ten fixed seeds at
        every corner, against a row of the project's own (at most 50 mV).
        The staircase prints the residue error with its mean removed, the
-       linearity figure, from five seeds at tt (at most 2 mV). The design
+       linearity figure, from three seeds at tt (at most 2 mV). The design
        notes name the input pair and the loads as the devices that set it.
      - residue_offset, residue_linearity
    * - R30
